@@ -1,0 +1,40 @@
+* kalvin-tick whole circuit with tick_counter (N = 64) through d_cosim, from power-up
+.include spice/kalvin_tick.spice
+
+xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
+
+* supply, 10 us ramp; rst_n is released when VDD reaches 1.62 V
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
+rsupply vdd_src vdd_pin 1
+vreset reset_src 0 pwl(0 0 {10u * 1.62 / vdd} 0 {10u * 1.62 / vdd + 5n} {vdd})
+
+* fREF: 1 MHz at the rail, 5 ns edges, 1 kohm
+vsquare square 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+bfref fref_src 0 v = v(vdd_src) * v(square)
+rfref fref_src fref_pin 1k
+
+* VREF through 10 kohm
+vvref vref_src 0 {vref}
+rvref vref_src vref_pin 10k
+
+* counter clock input and wiring
+xload_p load_out fptat_pin vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xload_n load_out fptat_pin 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cload fptat_pin 0 20f
+
+* counter: the node's clock, reset and test-mode inputs, and FPTAT, at half the rail
+vtm tm_src 0 0
+.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+abridge [fref_pin reset_src fptat_pin tm_src] [clk_ref rst_n fptat tm] to_logic
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tick_cosim.vvp"]
+acounter [clk_ref rst_n fptat tm]
++ [count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 valid lock]
++ counter
+
+.control
+set num_threads=1
+save fptat_pin vdd_pin
+tran 20n 500u
+eprvcd clk_ref fptat rst_n count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 valid lock > cosim.vcd
+.endc
+.end

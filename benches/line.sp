@@ -1,0 +1,54 @@
+* kalvin-tick line sensitivity: fPTAT at 1.62 V and at 1.98 V in one run, 27 C
+.include spice/kalvin_tick.spice
+
+xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
+
+* 10 us ramp to 1.62 V, then a 20 us ramp to 1.98 V at 400 us
+vsupply vdd_src 0 pwl(0 0 10u 1.62 400u 1.62 420u 1.98)
+rsupply vdd_src vdd_pin 1
+
+* fREF: 1 MHz at the rail, 5 ns edges, 1 kohm
+vsquare square 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+bfref fref_src 0 v = v(vdd_src) * v(square)
+rfref fref_src fref_pin 1k
+
+* VREF through 10 kohm
+vvref vref_src 0 {vref}
+rvref vref_src vref_pin 10k
+
+* counter clock input and wiring
+xload_p load_out fptat_pin vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xload_n load_out fptat_pin 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cload fptat_pin 0 20f
+
+.control
+set num_threads=1
+save fptat_pin vdd_pin xdut.d1 xdut.d2 xdut.s2
+tran 20n 800u
+
+* mean frequency over 40 periods at each supply
+meas tran low_first when v(fptat_pin)=0.81 rise=1 from=250u
+meas tran low_last when v(fptat_pin)=0.81 rise=41 from=250u
+meas tran high_first when v(fptat_pin)=0.99 rise=1 from=650u
+meas tran high_last when v(fptat_pin)=0.99 rise=41 from=650u
+let f_low = 40 / (low_last - low_first)
+let f_high = 40 / (high_last - high_first)
+let sensitivity_pct_per_v = abs(f_high - f_low) / ((f_high + f_low) / 2) / 0.36 * 100
+let fptat_low_khz = f_low / 1e3
+let fptat_high_khz = f_high / 1e3
+
+* drain voltages of the core pair at both supplies
+meas tran vd1_low avg v(xdut.d1) from=low_first to=low_last
+meas tran vd2_low avg v(xdut.d2) from=low_first to=low_last
+meas tran vs2_low avg v(xdut.s2) from=low_first to=low_last
+meas tran vd1_high avg v(xdut.d1) from=high_first to=high_last
+meas tran vd2_high avg v(xdut.d2) from=high_first to=high_last
+meas tran vs2_high avg v(xdut.s2) from=high_first to=high_last
+let vds_m1_low_mv = vd1_low * 1e3
+let vds_m2_low_mv = (vd2_low - vs2_low) * 1e3
+let vds_m1_high_mv = vd1_high * 1e3
+let vds_m2_high_mv = (vd2_high - vs2_high) * 1e3
+
+print sensitivity_pct_per_v fptat_low_khz fptat_high_khz vds_m1_low_mv vds_m2_low_mv vds_m1_high_mv vds_m2_high_mv
+.endc
+.end

@@ -1,0 +1,59 @@
+* kalvin-tick whole loop at the corner's supply and temperature: fPTAT, power, F-to-I figures
+.include spice/kalvin_tick.spice
+
+xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
+
+* supply, 10 us ramp
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
+rsupply vdd_src vdd_pin 1
+
+* fREF: 1 MHz at the rail, 5 ns edges, 1 kohm
+vsquare square 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+bfref fref_src 0 v = v(vdd_src) * v(square)
+rfref fref_src fref_pin 1k
+
+* VREF through 10 kohm
+vvref vref_src 0 {vref}
+rvref vref_src vref_pin 10k
+
+* counter clock input and wiring
+xload_p load_out fptat_pin vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xload_n load_out fptat_pin 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cload fptat_pin 0 20f
+
+* half the rail, for crossings
+vlevel level 0 {vdd / 2}
+
+.control
+set num_threads=1
+save fptat_pin vdd_pin level vref_src xdut.x xdut.cs2 xdut.phi1f xdut.phi2f
+tran 20n 400u
+
+* mean frequency over 40 periods after settling
+meas tran t_first when v(fptat_pin)=v(level) rise=1 from=300u
+meas tran t_last when v(fptat_pin)=v(level) rise=41 from=300u
+if t_last > t_first
+  let fptat_khz = 40 / (t_last - t_first) / 1e3
+else
+  let fptat_khz = -1
+end
+
+* power over the same interval
+let supply_power = -v(vdd_pin) * i(vsupply)
+meas tran power_mean avg supply_power from=t_first to=t_last
+let power_uw = power_mean * 1e6
+
+* F-to-I: node X, its sampling step and the sampled voltage on CS2
+meas tran vx_mean avg v(xdut.x) from=t_first to=t_last
+let vref_value = v(vref_src)[0]
+let vx_minus_vref_mv = (vx_mean - vref_value) * 1e3
+meas tran vx_max max v(xdut.x) from=t_first to=t_last
+meas tran vx_min min v(xdut.x) from=t_first to=t_last
+let x_step_mv = (vx_max - vx_min) * 1e3
+meas tran vcs2_sampled find v(xdut.cs2) when v(xdut.phi1f)=v(level) fall=20 from=300u
+meas tran vcs2_residual find v(xdut.cs2) when v(xdut.phi2f)=v(level) fall=20 from=300u
+let ftoi_gain = (vcs2_sampled - vcs2_residual) / vref_value
+
+print fptat_khz power_uw vx_minus_vref_mv x_step_mv ftoi_gain
+.endc
+.end

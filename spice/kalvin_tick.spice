@@ -1,0 +1,45 @@
+* kalvin_tick top level: leaf cells, the wiring between them and its estimated load
+
+.subckt kalvin_tick VDD VSS FREF VREF FPTAT
+
+* reference clock and PTAT generator
+xclkref VDD VSS FREF phi1r phi2r clkgen
+xgen VDD VSS phi1r phi2r gate d1 d2 s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen
+xcore VSS gate d1 d2 s2 cs1 cs2 ptat_core
+
+* frequency-to-current converter
+xota VDD VSS VREF x gate_f vbp vbpc ota
+xftoi VDD VSS phi1f phi2f VREF vbp vbpc hold gate_f x cs2 vout ftoi
+
+* comparator, VCO and the fPTAT clock generator
+xcmp VDD VSS iptat_cmp vout hold comparator
+xvco VDD VSS vout vbn FPTAT vco
+xclkptat VDD VSS FPTAT phi1f phi2f clkgen
+
+* wire load, local nets (5 fF)
+cw_gate gate VSS 5f
+cw_d1 d1 VSS 5f
+cw_d2 d2 VSS 5f
+cw_s2 s2 VSS 5f
+cw_cs1 cs1 VSS 5f
+cw_gate_f gate_f VSS 5f
+cw_x x VSS 5f
+cw_start start VSS 5f
+
+* wire load, nets between blocks (20 fF)
+cw_phi1r phi1r VSS 20f
+cw_phi2r phi2r VSS 20f
+cw_phi1f phi1f VSS 20f
+cw_phi2f phi2f VSS 20f
+cw_cs2 cs2 VSS 20f
+cw_vbp vbp VSS 20f
+cw_vbpc vbpc VSS 20f
+cw_vbn vbn VSS 20f
+cw_iptat iptat_cmp VSS 20f
+cw_hold hold VSS 20f
+cw_vout vout VSS 20f
+cw_vref VREF VSS 20f
+cw_fref FREF VSS 20f
+cw_fptat FPTAT VSS 20f
+
+.ends kalvin_tick
