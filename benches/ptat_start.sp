@@ -1,0 +1,92 @@
+* ptat_gen start-up from a supply ramp
+
+.csparam ramp = {ramp_us}
+.csparam vsupply = {vdd}
+.csparam fclk = {fref}
+
+* supplies
+Vdd VDD 0 PWL(0 0 {ramp_us*1u} {vdd})
+Vload VDDL 0 PWL(0 0 {ramp_us*1u} {vdd})
+Ehalf vhalf 0 VDDL 0 0.5
+Bt tkelvin 0 V='temper+273.15'
+
+* switch clocks from t = 0, 20 ns non-overlap
+Vphi1 phi1s 0 PULSE(0 {vdd} 0 5n 5n {0.5/fref-30n} {1/fref})
+Vphi2 phi2s 0 PULSE(0 {vdd} {0.5/fref} 5n 5n {0.5/fref-30n} {1/fref})
+Rphi1 phi1s phi1r 1k
+Rphi2 phi2s phi2r 1k
+
+* device under test
+Xgen VDD 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen
+Xcore 0 gate d1 d2 s2 cs1 cs2 ptat_core
+Vm1 d1g d1 0
+Vm2 d2g d2 0
+Vcs2 cs2 0 0
+
+* wire loads
+Cw1 gate 0 5f
+Cw2 d1 0 5f
+Cw3 d2 0 5f
+Cw4 s2 0 5f
+Cw5 cs1 0 5f
+Cw6 vbp 0 20f
+Cw7 vbpc 0 20f
+Cw8 vbn 0 20f
+Cw9 iptat_cmp 0 20f
+Cw10 start 0 20f
+Chold hold 0 10f
+
+* comparator input
+XLc iptat_cmp iptat_cmp 0 0 sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* consumers of the bias lines
+XLp1 lp1 vbp VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XLp2 lcopy vbpc lp1 VDDL sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Vlcopy lcopy 0 0.9
+XLn1 lsink vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XLn2 lsink lsink vhalf VDDL sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+.tran 5n {ramp_us*1u + 150u}
+
+.control
+set num_threads=1
+save i(Vm1) v(s2) v(tkelvin)
+run
+
+* uniform grid, so that a running integral gives averages
+linearize i(Vm1) v(s2) v(tkelvin)
+let dt = time[1] - time[0]
+let n = length(time)
+let qi = integ(i(Vm1))
+let qs = integ(v(s2))
+let qt = integ(v(tkelvin))
+
+* final values over the last 20 us
+let k = floor(20e-6/dt + 0.5)
+let final = (qi[n-1] - qi[n-1-k])/(k*dt)
+let vs2 = (qs[n-1] - qs[n-1-k])/(k*dt)
+let tk = (qt[n-1] - qt[n-1-k])/(k*dt)
+
+* branch current averaged over one fREF period, stamped at the period's end
+let m = floor(1/(fclk*dt) + 0.5)
+let iavg = (qi[m,n-1] - qi[0,n-1-m])/(m*dt)
+let tavg = time[m,n-1]
+
+* last time outside the 1 % band, counted from VDD at 1.62 V
+let t162 = ramp*1e-6*1.62/vsupply
+let outside = abs(iavg/final - 1) gt 0.01
+let tlast = vecmax(tavg*outside)
+let start_us = (tlast - t162)*1e6
+if final < 1e-9
+  let start_us = 9999
+end
+if tlast > time[n-1-k]
+  let start_us = 9999
+end
+
+let ut = 1.380649e-23*tk/1.602176634e-19
+let eta = vs2/(ut*ln(8))
+let iptat_na = final*1e9
+print start_us eta iptat_na
+.endc
+.end
