@@ -26,13 +26,13 @@ set num_threads=1
 save fptat_pin vdd_pin xdut.d1 xdut.d2 xdut.s2
 tran 20n 800u
 
-* mean frequency over 40 periods at each supply
+* mean frequency over 30 periods at each supply
 meas tran low_first when v(fptat_pin)=0.81 rise=1 from=250u
-meas tran low_last when v(fptat_pin)=0.81 rise=41 from=250u
+meas tran low_last when v(fptat_pin)=0.81 rise=31 from=250u
 meas tran high_first when v(fptat_pin)=0.99 rise=1 from=650u
-meas tran high_last when v(fptat_pin)=0.99 rise=41 from=650u
-let f_low = 40 / (low_last - low_first)
-let f_high = 40 / (high_last - high_first)
+meas tran high_last when v(fptat_pin)=0.99 rise=31 from=650u
+let f_low = 30 / (low_last - low_first)
+let f_high = 30 / (high_last - high_first)
 let sensitivity_pct_per_v = abs(f_high - f_low) / ((f_high + f_low) / 2) / 0.36 * 100
 let fptat_low_khz = f_low / 1e3
 let fptat_high_khz = f_high / 1e3

@@ -67,7 +67,7 @@ save v(fptat) v(fptati) v(fptatp) v(voutp) i(vddv)
 * injection source idle until its run
 alter @vinj[pulse] = [ 0 0 0 1n 1n 105.4n 212.8n ]
 
-* search for the lock point in steps of 50 mV of VSG, eight runs at most
+* search for the lock point in steps of 25 mV of VSG, eight runs at most
 set vsg = 0.85
 set lo = 0
 set flo = 0
@@ -82,7 +82,8 @@ while $k lt 8
   meas tran t1 when v(fptat)=$vh rise=2
   meas tran t2 when v(fptat)=$vh rise=5
   let f = 0
-  if t1 gt 0
+  let valid = (t1 gt 0) and (t2 gt t1)
+  if valid
     let f = 3/(t2 - t1)
   end
   let vo = $vddc - $vsg
@@ -91,11 +92,11 @@ while $k lt 8
   if f lt $ftarget
     set lo = $vsg
     set flo = $&f
-    let x = $vsg + 0.05
+    let x = $vsg + 0.025
   else
     set hi = $vsg
     set fhi = $&f
-    let x = $vsg - 0.05
+    let x = $vsg - 0.025
   end
   set vsg = $&x
   let done = ($lo gt 0) and ($hi gt 0) and ($flo gt 0)
