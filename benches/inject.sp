@@ -34,10 +34,9 @@ save fptat_pin load_out level
 tran 20n 520u
 meas tran clean_first when v(fptat_pin)=v(level) rise=1 from=350u
 meas tran clean_last when v(fptat_pin)=v(level) rise=41 from=350u
-meas tran clean_load_first when v(load_out)=v(level) fall=1 from=350u
-meas tran clean_load_last when v(load_out)=v(level) fall=41 from=350u
 let f_clean = 40 / (clean_last - clean_first)
-let load_clean_span = clean_load_last - clean_load_first
+* vectors of this run's plot are gone after the next run, so keep the figure in a variable
+set clean_hz = "$&f_clean"
 
 * injected run, same start
 alterparam injection=0.1
@@ -48,6 +47,7 @@ meas tran dirty_last when v(fptat_pin)=v(level) rise=41 from=350u
 meas tran dirty_load_first when v(load_out)=v(level) fall=1 from=350u
 meas tran dirty_load_last when v(load_out)=v(level) fall=41 from=350u
 let f_dirty = 40 / (dirty_last - dirty_first)
+let f_clean = $clean_hz
 
 let shift_pct = abs(f_dirty - f_clean) / f_clean * 100
 let fptat_clean_khz = f_clean / 1e3

@@ -3,8 +3,8 @@
 
 xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
 
-* 10 us ramp to 1.62 V, then a 20 us ramp to 1.98 V at 400 us
-vsupply vdd_src 0 pwl(0 0 10u 1.62 400u 1.62 420u 1.98)
+* 10 us ramp to 1.62 V, then a 20 us ramp to 1.98 V at 520 us; each level settles for 380 us
+vsupply vdd_src 0 pwl(0 0 10u 1.62 520u 1.62 540u 1.98)
 rsupply vdd_src vdd_pin 1
 
 * fREF: 1 MHz at the rail, 5 ns edges, 1 kohm
@@ -24,13 +24,13 @@ cload fptat_pin 0 20f
 .control
 set num_threads=1
 save fptat_pin vdd_pin xdut.d1 xdut.d2 xdut.s2
-tran 20n 800u
+tran 20n 1040u
 
 * mean frequency over 30 periods at each supply
-meas tran low_first when v(fptat_pin)=0.81 rise=1 from=250u
-meas tran low_last when v(fptat_pin)=0.81 rise=31 from=250u
-meas tran high_first when v(fptat_pin)=0.99 rise=1 from=650u
-meas tran high_last when v(fptat_pin)=0.99 rise=31 from=650u
+meas tran low_first when v(fptat_pin)=0.81 rise=1 from=390u
+meas tran low_last when v(fptat_pin)=0.81 rise=31 from=390u
+meas tran high_first when v(fptat_pin)=0.99 rise=1 from=920u
+meas tran high_last when v(fptat_pin)=0.99 rise=31 from=920u
 let f_low = 30 / (low_last - low_first)
 let f_high = 30 / (high_last - high_first)
 let sensitivity_pct_per_v = abs(f_high - f_low) / ((f_high + f_low) / 2) / 0.36 * 100

@@ -10,11 +10,13 @@ Vload VDDL 0 PWL(0 0 {ramp_us*1u} {vdd})
 Ehalf vhalf 0 VDDL 0 0.5
 Bt tkelvin 0 V='temper+273.15'
 
-* switch clocks from t = 0, 20 ns non-overlap
-Vphi1 phi1s 0 PULSE(0 {vdd} 0 5n 5n {0.5/fref-30n} {1/fref})
-Vphi2 phi2s 0 PULSE(0 {vdd} {0.5/fref} 5n 5n {0.5/fref-30n} {1/fref})
-Rphi1 phi1s phi1r 1k
-Rphi2 phi2s phi2r 1k
+* fREF from t = 0 at the rail, 5 ns edges, 1 kohm, through the reference clock generator
+Vsquare square 0 PULSE(0 1 0 5n 5n {0.5/fref-5n} {1/fref})
+Bfref fref_src 0 V = v(VDD) * v(square)
+Rfref fref_src fref 1k
+Xclk VDD 0 fref phi1r phi2r clkgen
+Cw11 phi1r 0 20f
+Cw12 phi2r 0 20f
 
 * device under test
 Xgen VDD 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen

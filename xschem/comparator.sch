@@ -72,7 +72,7 @@ T {low VT passes 1.3 V, VGS -0.6 V when off} 940 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 240 0 0 {name=CV1 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 210 0 0 {name=l41 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1200 270 0 0 {name=l42 sig_type=std_logic lab=VDD}
-T {CV, 6 units, about 10 pF} 1240 280 0 0 0.2 0.2 {}
+T {CV, 3 units, about 5 pF: loop time constant near 20 us at Kvco of 4.4 MHz/V} 1240 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 240 0 0 {name=CV2 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 210 0 0 {name=l43 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1500 270 0 0 {name=l44 sig_type=std_logic lab=VDD}
@@ -81,15 +81,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=CV3 model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 0 450 0 0 {name=l45 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 510 0 0 {name=l46 sig_type=std_logic lab=VDD}
 T {CV unit} 40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=CV4 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 450 0 0 {name=l47 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 300 510 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {CV unit} 340 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=CV5 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 450 0 0 {name=l49 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 600 510 0 0 {name=l50 sig_type=std_logic lab=VDD}
-T {CV unit} 640 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 480 0 0 {name=CV6 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 450 0 0 {name=l51 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 900 510 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {CV unit} 940 520 0 0 0.2 0.2 {}
