@@ -27,7 +27,7 @@ vlevel level 0 {vdd / 2}
 .control
 set num_threads=1
 save fptat_pin vdd_pin vsupply#branch level vref_src xdut.x xdut.cs2 xdut.phi1f xdut.phi2f
-tran 20n 400u
+tran 20n 420u
 
 * mean frequency over 40 periods after settling (the loop settles in about 150 us)
 meas tran t_first when v(fptat_pin)=v(level) rise=1 from=250u
@@ -50,8 +50,13 @@ let vx_minus_vref_mv = (vx_mean - vref_value) * 1e3
 meas tran vx_max max v(xdut.x) from=t_first to=t_last
 meas tran vx_min min v(xdut.x) from=t_first to=t_last
 let x_step_mv = (vx_max - vx_min) * 1e3
-meas tran vcs2_sampled find v(xdut.cs2) when v(xdut.phi1f)=v(level) fall=20 from=250u
-meas tran vcs2_residual find v(xdut.cs2) when v(xdut.phi2f)=v(level) fall=20 from=250u
+* read 20 ns before each phase ends, clear of the 9 ns gap between phases
+meas tran phi1_end when v(xdut.phi1f)=v(level) fall=20 from=250u
+meas tran phi2_end when v(xdut.phi2f)=v(level) fall=20 from=250u
+let phi1_read = phi1_end - 20n
+let phi2_read = phi2_end - 20n
+meas tran vcs2_sampled find v(xdut.cs2) at=phi1_read
+meas tran vcs2_residual find v(xdut.cs2) at=phi2_read
 let ftoi_gain = (vcs2_sampled - vcs2_residual) / vref_value
 
 print fptat_khz power_uw vx_minus_vref_mv x_step_mv ftoi_gain

@@ -2,19 +2,23 @@
 
 .subckt kalvin_tick VDD VSS FREF VREF FPTAT
 
+* The blocks run from a filtered rail. Without it, a 100 mV square wave on VDD rectifies
+* in the PTAT generator and moves fPTAT by 1.8 %.
+xfilter VDD VSS vdd_core rail_filter
+
 * reference clock and PTAT generator
-xclkref VDD VSS FREF phi1r phi2r clkgen
-xgen VDD VSS phi1r phi2r gate d1 d2 s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen
+xclkref vdd_core VSS FREF phi1r phi2r clkgen
+xgen vdd_core VSS phi1r phi2r gate d1 d2 s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen
 xcore VSS gate d1 d2 s2 cs1 cs2 ptat_core
 
 * frequency-to-current converter
-xota VDD VSS VREF x gate_f vbp vbpc ota
-xftoi VDD VSS phi1f phi2f VREF vbp vbpc hold gate_f x cs2 vout ftoi
+xota vdd_core VSS VREF x gate_f vbp vbpc ota
+xftoi vdd_core VSS phi1f phi2f VREF vbp vbpc hold gate_f x cs2 vout ftoi
 
 * comparator, VCO and the fPTAT clock generator
-xcmp VDD VSS iptat_cmp vout hold comparator
-xvco VDD VSS vout vbn FPTAT vco
-xclkptat VDD VSS FPTAT phi1f phi2f clkgen
+xcmp vdd_core VSS iptat_cmp vout hold comparator
+xvco vdd_core VSS vout vbn FPTAT vco
+xclkptat vdd_core VSS FPTAT phi1f phi2f clkgen
 
 * wire load, local nets (5 fF)
 cw_gate gate VSS 5f

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reviewers who had no part in it and
+worked from the specification and the plan alone. Each finding below came with a failing case
+worked by hand from the plan's values and the kit's model files. A second set of cases (R-1 to
+R-3) was found later by reading the plan against the specification, again without simulation.
+The table gives the fix that is in the design now and the run that covers it. "Not run yet"
+means exactly that: the covering run does not exist in this tree.
+
+Figures quoted here come from ``signoff sim`` runs of the benches named, on the schematic
+netlists (no layout is drawn yet), at the typical corner unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its state
+   * - DR-1
+     - Comparator copy ratios are a VT-mismatch error that goes as 1/T, so the 35 C trim
+       leaves about ±38 K times the copy error; static 1:8 copies give about ±3 C (3σ).
+     - blocking
+     - Both comparator copies are built from equal units (IPTAT/4 and IOUT/4 from one unit
+       each), so the rotation can be added without new devices. The rotation itself (dynamic
+       element matching clocked by fREF) is not built.
+     - Model bench with 20 samples printing each copy ratio at 0, 35 and 70 C: not run yet
+       (the model is not built). Listed in signoff/pending.
+   * - DR-2
+     - The OTA output cannot reach an nfet_01v8_lvt follower gate at ff and 70 C.
+     - blocking
+     - Mf is eight native nfet_03v3_nvt units (W 0.42 um, L 0.8 um); the OTA input pair's
+       n-well is at VDD.
+     - ``benches/blocks/ftoi_gain.sp`` at ff_hot and at ff, 70 C, 1.62 V: VX − VREF within
+       0.52 mV, pair VSD at least 390 mV, follower gate 0.37 to 0.60 V over the corners.
+       The loop bench prints vx_minus_vref_mv on the whole circuit.
+   * - DR-3
+     - Without cascodes M2's drain follows VDD and DIBL gives about 5.7 %/V.
+     - blocking
+     - NMOS cascodes on M1 and M2 with one shared gate; every mirror output and the
+       comparator sink are cascoded.
+     - line bench: 0.007 %/V at tt; VDS of M1 292 mV and of M2 236 to 239 mV at both
+       supplies. The row asks for the extracted core, which is not drawn yet.
+   * - DR-4
+     - Start-up slews for 300 to 600 us because the OTA output, node X and VOUT start at the
+       rails.
+     - blocking
+     - ptat_gen raises start until the core conducts, then holds hold for about 20 us; while
+       hold is high the follower gate is preset to a replica of Mf and VOUT to a replica
+       starve bias at about twice the lock current.
+     - settle bench at every corner with 10 us and 100 us ramps, printing the times at which
+       VX, the follower gate and VOUT reach their final values. The run with the presets
+       disabled is not run yet.
+   * - DR-5
+     - A 1 MHz synchroniser aliases fPTAT above fREF/2 during pull-in.
+     - serious
+     - tick_counter counts in fPTAT's own domain with a Gray counter sampled by clk_ref. The
+       VCO ceiling is set by fixed NMOS limiters (0.9 to 1.6 MHz with VOUT at VSS).
+     - ``tb/tick_counter_tb.sv`` at 450 kHz with a 3:4 duty and at 2.13 MHz; cosim bench
+       from power-up, every window compared with the edges ngspice counted.
+   * - DR-6
+     - The core runs in moderate inversion and η is not 1.
+     - serious
+     - M1 unit W/L = 80/4 (320 um²); CS1:CS2 = 14:6 from the η of 1.155 measured at tt.
+       η still drifts −0.9 % from 0 to 70 C with every size tried; the drift is in the kit's
+       weak-inversion model, not in the sizing, and the model has to carry it.
+     - ``benches/blocks/ptat_gen_op.sp`` at 0, 35 and 70 C; ptat_start prints η at each
+       corner. The 0.3 % drift target is missed (see ``doc/failures/ptat_core-eta-drift.md``).
+   * - DR-7
+     - Model runs at 15 temperatures overrun the CI budget.
+     - serious
+     - Blocks characterised at 0, 35 and 70 C only.
+     - Not run yet (the model is not built). One whole-loop run is timed in the README.
+   * - DR-8
+     - The frequency-loop crossover was overstated, so settling took up to 157 us.
+     - minor
+     - Kvco came out at 4.2 to 4.8 MHz/V, half the plan's, so CV is 5 pF instead of 10 pF,
+       which puts the time constant back near the plan's value.
+     - settle bench fits the tail time constant of the frequency error (about 17 us at tt).
+   * - DR-9
+     - Lock could be raised on a dead VCO or on a count cleared by a tm change.
+     - minor
+     - Lock needs both counts between N/8 and saturation; reset and any tm change mark the
+       previous count invalid.
+     - ``tb/tick_counter_tb.sv``: fPTAT held low for three windows, and tm toggled from the
+       locked state.
+   * - DR-10
+     - CB2 of 10 × CS2 gives a 45 mV step at X.
+     - minor
+     - CB2 is 14.8 pF, at least 20 × CS2 at the high-MIM corner.
+     - ftoi_gain bench: 22 mV step; loop bench prints x_step_mv on the whole circuit.
+   * - R-1
+     - A tm change left lock and count from the normal window, so the trim could read a
+       normal count as a test-mode one (G four times too large).
+     - serious
+     - A change of tm, after its synchroniser, clears count, valid and lock; lock returns only
+       after two complete windows in the new mode.
+     - ``tb/tick_counter_tb.sv`` checks both tm edges from the locked state (passes; fails
+       on a copy without the clear).
+   * - R-2
+     - A current-limited FPTAT buffer on a noisy rail could clock the counter twice per edge.
+     - serious
+     - The VCO output is a starved Schmitt trigger (0.34 to 0.97 V of hysteresis over the
+       corners) followed by a fast driver (under 2.2 ns into 25 fF).
+     - inject bench: the counter's clock input is loaded on the disturbed rail and
+       load_span_ratio compares 40 of its edges with 40 fPTAT periods.
+   * - R-3
+     - trimmed_error is judged with trim and reading at one supply, so a supply change after
+       the trim is never counted.
+     - serious
+     - The model is to trim each sample at 1.8 V and report the worst error over 0 to 70 C at
+       1.62, 1.8 and 1.98 V, with supply coefficients simulated at the same corner.
+     - Not built yet (the model). Listed in signoff/pending.
