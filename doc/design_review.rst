@@ -42,7 +42,7 @@ netlists (no layout is drawn yet), at the typical corner unless another is named
      - blocking
      - NMOS cascodes on M1 and M2 with one shared gate; every mirror output and the
        comparator sink are cascoded.
-     - line bench: 0.007 %/V at tt; VDS of M1 292 mV and of M2 236 to 239 mV at both
+     - line bench: 0.071 %/V at tt; VDS of M1 292 mV and of M2 236 to 239 mV at both
        supplies. The row asks for the extracted core, which is not drawn yet.
    * - DR-4
      - Start-up slews for 300 to 600 us because the OTA output, node X and VOUT start at the

@@ -104,8 +104,11 @@ def compare(changes, window):
             continue
         edge_index = max(index for index, time in enumerate(clock) if time <= valid_time)
         start_index = edge_index - window - SAMPLE_LAG
-        if start_index < 0 or edge_index + 1 >= len(clock):
-            raise VcdError(f"window ending at {valid_time} ps lies outside the clock record")
+        if start_index < 0:
+            raise VcdError(f"window ending at {valid_time} ps starts before the clock record")
+        if edge_index + 1 >= len(clock):
+            # the run ends before the outputs of this last window can be read
+            break
         read_time = clock[edge_index + 1]
         bits = [value_before(changes[f"count{bit}"], read_time) for bit in range(COUNT_BITS)]
         lock = value_before(changes["lock"], read_time)

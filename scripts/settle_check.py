@@ -23,6 +23,7 @@ def read_columns(path):
             lines = handle.read().splitlines()
     except OSError as error:
         raise SettleError(f"cannot read {path}: {error}")
+    lines = [line for line in lines if not line.startswith("#")]
     if not lines:
         raise SettleError(f"{path} is empty")
     names = [name.lower() for name in lines[0].split()]

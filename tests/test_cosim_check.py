@@ -40,6 +40,12 @@ class CosimCheckTest(unittest.TestCase):
             self.assertEqual(status, 0)
             self.assertEqual(figures["count_error"], 3, name)
 
+    def test_unreadable_last_window_is_left_out(self):
+        status, figures, _ = run("cosim_trailing.vcd")
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["windows"], 4)
+        self.assertEqual(figures["count_error"], 0)
+
     def test_lock_on_first_window(self):
         _, figures, _ = run("cosim_early_lock.vcd")
         self.assertEqual(figures["lock_error"], 1)

@@ -25,10 +25,10 @@ def fptat_pulses(extra_start=False):
     return sorted(pulses)
 
 
-def write_case(name, counts, locks, pulses=None, drop=(), garble=False, unknown_at=None):
+def write_case(name, counts, locks, pulses=None, drop=(), garble=False, unknown_at=None, clock_edges=60):
     pulses = pulses or fptat_pulses()
     events = []
-    for index in range(60):
+    for index in range(clock_edges):
         events.append((clock_edge(index), "clk_ref", "1"))
         events.append((clock_edge(index) + CLOCK_NS // 2, "clk_ref", "0"))
     for rise, fall in pulses:
@@ -49,7 +49,7 @@ def write_case(name, counts, locks, pulses=None, drop=(), garble=False, unknown_
     signals = ["clk_ref", "fptat", "rst_n", "valid", "lock"] + [f"count{bit}" for bit in range(16)]
     signals = [signal for signal in signals if signal not in drop]
     codes = {signal: chr(33 + index) for index, signal in enumerate(signals)}
-    lines = ["$timescale 1 ps $end"]
+    lines = ["$comment written by make_cosim_cases.py $end", "$timescale 1 ps $end"]
     lines += [f"$var wire 1 {codes[signal]} {signal} $end" for signal in signals]
     lines += ["$enddefinitions $end", "$dumpvars"]
     lines += [f"0{codes[signal]}" for signal in signals]
@@ -76,12 +76,14 @@ def main():
     write_case("cosim_worst_late.vcd", [5, 4, 1, 4], [0, 1, 1, 1])
     write_case("cosim_worst_early.vcd", [1, 4, 5, 4], [0, 1, 1, 1])
     write_case("cosim_early_lock.vcd", good_counts, [1, 1, 1, 1])
+    # the fifth window ends on the last clock edge of the record, so it cannot be read
+    write_case("cosim_trailing.vcd", good_counts + [9], good_locks + [0], clock_edges=54)
     write_case("cosim_opening_pulse.vcd", good_counts, good_locks, pulses=fptat_pulses(extra_start=True))
     write_case("cosim_no_lock.vcd", good_counts, good_locks, drop=("lock",))
     write_case("cosim_garbled.vcd", good_counts, good_locks, garble=True)
     write_case("cosim_unknown.vcd", good_counts, good_locks, unknown_at=2)
     with open(os.path.join(HERE, "cosim_cut.vcd"), "w") as handle:
-        handle.write("$timescale 1 ps $end\n$var wire 1 ! clk_ref $end\n")
+        handle.write("$comment written by make_cosim_cases.py $end\n$timescale 1 ps $end\n$var wire 1 ! clk_ref $end\n")
 
 
 if __name__ == "__main__":

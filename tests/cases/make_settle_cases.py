@@ -29,7 +29,7 @@ def write_case(name, sign=1, drop_supply=False, garble=False):
             rows.append((moment + share * period, level, supply, slow))
         moment += period
     header = "time fptat slow" if drop_supply else "time fptat supply slow"
-    lines = [header]
+    lines = ["# written by make_settle_cases.py", header]
     for time, level, supply, slow in rows:
         values = [time, level, slow] if drop_supply else [time, level, supply, slow]
         lines.append(" ".join(f"{value:.9e}" for value in values))

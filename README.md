@@ -1,0 +1,116 @@
+# kalvin-tick
+
+kalvin-tick is a microwatt temperature sensor for SKY130 sensor nodes. A frequency-locked loop
+around a switched-capacitor beta multiplier makes a clock, fPTAT, of about 280 kHz at 27 C that
+rises 0.33 %/C, and a SystemVerilog counter reads it against the node's 1 MHz clock. The IP runs
+from the node's 1.62 to 1.98 V logic rail, needs VREF = 0.5 V and fREF = 1 MHz from the node, and
+holds no trim hardware: the node applies a gain factor found at 35 C.
+
+The core pair (M1 and eight M2 units, weak inversion) sets a PTAT voltage ΔV = η·UT·ln 8 across a
+switched capacitor CS1, so IPTAT = fREF·CS1·ΔV. A frequency-to-current converter draws
+IOUT = fPTAT·CS2·VREF, and the loop moves the VCO until the two are equal:
+
+    fPTAT = (CS1/CS2) · (fREF/VREF) · η · (kT/q) · ln 8
+
+The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capacitance.
+
+```
+ VDD ─► rail_filter ─► vdd_core (every block)
+
+ FREF ─► clkgen ─phi1r/phi2r─► ptat_gen ◄──► ptat_core (M1:M2 = 1:8, CS1, CS2)
+                                 │ IPTAT/4                      │ CS2
+                                 ▼                              ▼
+ VREF ─► ota ─gate_f─► ftoi (native follower, CS2 switches, CB2) ─ IOUT/4 ─┐
+                                 │                                         ▼
+                                 └──────────────► comparator (CV) ── vout ─► vco ─► FPTAT
+                                                                            │
+                         ftoi ◄── phi1f/phi2f ◄── clkgen ◄──────────────────┘
+ FPTAT, FREF ─► tick_counter (SystemVerilog): count, valid, lock
+```
+
+## Results
+
+Every figure below is from a `signoff sim` run of the named bench on the schematic netlists of
+this tree (no block is drawn yet, so nothing here is from an extracted layout). CI's
+`signoff run` repeats each of them at every corner that its row names.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 280.2 kHz | loop, tt |
+| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.16 uW | loop, tt |
+| Counter against VCO edges (N = 64) | 0 counts | 0 at tt, ss_cold, ff_hot | cosim |
+| Lock flag against the edges | 0 windows | 0 at tt, ss_cold, ff_hot | cosim |
+| Lock raised by the end | 1 | 1 at tt, ss_cold, ff_hot | cosim |
+| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.071 %/V | line, tt (row asks for the extracted core) |
+| Supply injection, 100 mV at 4.7 MHz | ≤ 0.15 % | 0.071 % tt, 0.144 % ss_cold, 0.115 % ff_hot | inject |
+| Settling to 0.3 %, 10 us and 100 us ramps | ≤ 300 us | 105 to 122 us tt, 98 to 106 us ff_hot; ss_cold 100 us (100 us ramp) and **362 us (10 us ramp), unmet** | settle |
+| PTAT generator start-up to 1 % | ≤ 100 us | 59 / 42 us tt, 64 / 50 us ss_cold, 41 / 23 us ff_hot (10 / 100 us ramp) | ptat_start |
+| OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
+| Trimmed error, model agreement | | not built | model, agreement |
+| Counter bench, reset test, flow | | not built | counter, flow |
+
+Other figures the benches print, from the same runs at tt: VX − VREF 0.1 mV, the step at X
+22.8 mV, the sampled CS2 voltage over VREF (F-to-I gain) 1.0045, the core's VDS 292 mV (M1) and 236 to 239 mV (M2) at both supplies, η = 1.155, the
+tail time constant of the frequency error about 17 us, and the settled follower gate, X and
+vout 34 to 58 us after VDD reached 1.62 V. fPTAT is 257.6 kHz at ss_cold (0 C) and 316.5 kHz at
+ff_hot (70 C). Every unmet row and every part not yet built is listed, with its reason, in
+`signoff/pending`, which CI prints.
+
+## Building and checking
+
+The test command is
+
+    make test
+
+It netlists the xschem cells, compiles the counter for the co-simulation, runs the unit tests of
+the project's own measurement scripts and the counter's directed checks, runs `signoff run` on
+`signoff/kalvin_tick.toml` and prints `signoff/pending`. `make sim` runs the whole circuit at tt
+and prints fPTAT, the power and the counter's windows. `.ci/run` installs what the checks use and
+calls `make test`.
+
+Tools needed: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off,
+and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice with XSPICE
+and d_cosim, xschem, Icarus Verilog, Verilator and Yosys, Python 3, and the sky130A kit under
+`$PDK_ROOT`.
+
+One whole-loop run of 600 us at ss_cold took 149 CPU seconds (a hand run of the loop deck on this
+machine, one thread); a run of every bench at every
+corner takes about 60 CPU minutes, about 10 minutes of wall time on 8 cores.
+
+## Layout of the tree
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen |
+| `spice/kalvin_tick.spice` | top level: the leaves, their wiring and its estimated load |
+| `rtl/tick_counter.sv` | frequency counter |
+| `cosim/tick_cosim.sv` | counter with N = 64 for d_cosim, one input and one output vector |
+| `benches/` | sign-off decks; `benches/blocks/` holds block characterisation decks for hand runs |
+| `scripts/` | measurements that read simulation output (co-simulation windows, settling) |
+| `tb/` | directed checks of the counter |
+| `tests/` | unit tests of the scripts, their cases and the planted faults |
+| `signoff/` | configuration, the locked limits and the pending list |
+| `doc/` | design review, and a note on each design failure met so far (`doc/failures/`) |
+
+## Counter and trim
+
+tick_counter counts fPTAT edges with a Gray counter in fPTAT's own domain and samples it with
+clk_ref through two flops, so it reads correctly at any fPTAT up to the VCO ceiling. Over
+N = 2^WINDOW_LOG2 cycles of clk_ref (16384 by default) it reports the count, pulses valid for one
+cycle, and asserts lock when two successive counts differ by at most one and both lie between
+N/8 and saturation.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_ref | in | node clock, 1 MHz |
+| rst_n | in | reset, asynchronous assertion, synchronous release |
+| fptat | in | FPTAT |
+| tm | in | test mode: window of 4·N |
+| count[15:0] | out | edges in the last window, saturating |
+| valid | out | one cycle at each window's end |
+| lock | out | two successive counts agree within one |
+
+Trim: hold the part at 35 C, raise tm, wait for lock and read count. Any change of tm clears
+count, valid and lock, and lock returns only after two complete windows in the new mode, so the
+reading always comes from a test-mode window. The node stores G = 4 × 308.15 K / count and
+reports T = G·count − 273.15 in normal mode.
