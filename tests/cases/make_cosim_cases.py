@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the cosim_*.vcd cases beside this file (run it after changing a case)."""
+"""Writes the cosim_*.vcd.txt cases (small VCD files) beside this file (run it after changing a case)."""
 
 import os
 
@@ -71,18 +71,18 @@ def write_case(name, counts, locks, pulses=None, drop=(), garble=False, unknown_
 def main():
     good_counts = [4, 4, 4, 4]
     good_locks = [0, 1, 1, 1]
-    write_case("cosim_good.vcd", good_counts, good_locks)
-    write_case("cosim_double.vcd", [4, 8, 4, 4], [0, 0, 0, 1])
-    write_case("cosim_worst_late.vcd", [5, 4, 1, 4], [0, 1, 1, 1])
-    write_case("cosim_worst_early.vcd", [1, 4, 5, 4], [0, 1, 1, 1])
-    write_case("cosim_early_lock.vcd", good_counts, [1, 1, 1, 1])
+    write_case("cosim_good.vcd.txt", good_counts, good_locks)
+    write_case("cosim_double.vcd.txt", [4, 8, 4, 4], [0, 0, 0, 1])
+    write_case("cosim_worst_late.vcd.txt", [5, 4, 1, 4], [0, 1, 1, 1])
+    write_case("cosim_worst_early.vcd.txt", [1, 4, 5, 4], [0, 1, 1, 1])
+    write_case("cosim_early_lock.vcd.txt", good_counts, [1, 1, 1, 1])
     # the fifth window ends on the last clock edge of the record, so it cannot be read
-    write_case("cosim_trailing.vcd", good_counts + [9], good_locks + [0], clock_edges=54)
-    write_case("cosim_opening_pulse.vcd", good_counts, good_locks, pulses=fptat_pulses(extra_start=True))
-    write_case("cosim_no_lock.vcd", good_counts, good_locks, drop=("lock",))
-    write_case("cosim_garbled.vcd", good_counts, good_locks, garble=True)
-    write_case("cosim_unknown.vcd", good_counts, good_locks, unknown_at=2)
-    with open(os.path.join(HERE, "cosim_cut.vcd"), "w") as handle:
+    write_case("cosim_trailing.vcd.txt", good_counts + [9], good_locks + [0], clock_edges=54)
+    write_case("cosim_opening_pulse.vcd.txt", good_counts, good_locks, pulses=fptat_pulses(extra_start=True))
+    write_case("cosim_no_lock.vcd.txt", good_counts, good_locks, drop=("lock",))
+    write_case("cosim_garbled.vcd.txt", good_counts, good_locks, garble=True)
+    write_case("cosim_unknown.vcd.txt", good_counts, good_locks, unknown_at=2)
+    with open(os.path.join(HERE, "cosim_cut.vcd.txt"), "w") as handle:
         handle.write("$comment written by make_cosim_cases.py $end\n$timescale 1 ps $end\n$var wire 1 ! clk_ref $end\n")
 
 
