@@ -34,7 +34,7 @@ acounter [clk_ref rst_n fptat tm]
 .control
 set num_threads=1
 save fptat_pin vdd_pin
-tran 20n 500u
+tran 10n 500u
 eprvcd clk_ref fptat rst_n count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 valid lock > cosim.vcd
 .endc
 .end

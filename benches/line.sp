@@ -24,7 +24,7 @@ cload fptat_pin 0 20f
 .control
 set num_threads=1
 save fptat_pin vdd_pin xdut.d1 xdut.d2 xdut.s2
-tran 20n 1040u
+tran 10n 1040u
 
 * mean frequency over 30 periods at each supply
 meas tran low_first when v(fptat_pin)=0.81 rise=1 from=390u

@@ -27,7 +27,7 @@ vlevel level 0 {vdd / 2}
 .control
 set num_threads=1
 save fptat_pin vdd_pin vsupply#branch level vref_src xdut.x xdut.cs2 xdut.phi1f xdut.phi2f
-tran 20n 420u
+tran 10n 420u
 
 * mean frequency over 40 periods after settling (the loop settles in about 150 us)
 meas tran t_first when v(fptat_pin)=v(level) rise=1 from=250u

@@ -21,7 +21,7 @@ xload_p load_out fptat_pin vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
 xload_n load_out fptat_pin 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cload fptat_pin 0 20f
 
-.tran 20n {ramp_us * 1u + 420u}
+.tran 10n {ramp_us * 1u + 420u}
 
 .control
 set num_threads=1
