@@ -42,7 +42,7 @@ netlists (no layout is drawn yet), at the typical corner unless another is named
      - blocking
      - NMOS cascodes on M1 and M2 with one shared gate; every mirror output and the
        comparator sink are cascoded.
-     - line bench: 0.071 %/V at tt; VDS of M1 292 mV and of M2 236 to 239 mV at both
+     - line bench: 0.011 %/V at tt; VDS of M1 292 mV and of M2 236 to 239 mV at both
        supplies. The row asks for the extracted core, which is not drawn yet.
    * - DR-4
      - Start-up slews for 300 to 600 us because the OTA output, node X and VOUT start at the
@@ -79,7 +79,8 @@ netlists (no layout is drawn yet), at the typical corner unless another is named
      - minor
      - Kvco came out at 4.2 to 4.8 MHz/V, half the plan's, so CV is 5 pF instead of 10 pF,
        which puts the time constant back near the plan's value.
-     - settle bench fits the tail time constant of the frequency error (about 17 us at tt).
+     - settle bench fits the tail time constant of the frequency error; the fit gives 6 to
+       19 us over the corners and ramps, scattered by the beat on the frequency samples.
    * - DR-9
      - Lock could be raised on a dead VCO or on a count cleared by a tm change.
      - minor

@@ -30,31 +30,33 @@ The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capaci
 
 ## Results
 
-Every figure below is from a `signoff sim` run of the named bench on the schematic netlists of
-this tree (no block is drawn yet, so nothing here is from an extracted layout). CI's
-`signoff run` repeats each of them at every corner that its row names.
+Every figure below is from `signoff run` of `signoff/kalvin_tick.toml`, run by `.ci/run` in a
+fresh clone of this tree, on the schematic netlists. No block is drawn yet, so nothing here
+comes from an extracted layout.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 280.2 kHz | loop, tt |
-| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.16 uW | loop, tt |
-| Counter against VCO edges (N = 64) | 0 counts | 0 at tt, ss_cold, ff_hot | cosim |
-| Lock flag against the edges | 0 windows | 0 at tt, ss_cold, ff_hot | cosim |
-| Lock raised by the end | 1 | 1 at tt, ss_cold, ff_hot | cosim |
-| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.071 %/V | line, tt (row asks for the extracted core) |
-| Supply injection, 100 mV at 4.7 MHz | ≤ 0.15 % | 0.071 % tt, 0.144 % ss_cold, 0.115 % ff_hot | inject |
-| Settling to 0.3 %, 10 us and 100 us ramps | ≤ 300 us | 105 to 122 us tt, 98 to 106 us ff_hot; ss_cold 100 us (100 us ramp) and **362 us (10 us ramp), unmet** | settle |
-| PTAT generator start-up to 1 % | ≤ 100 us | 59 / 42 us tt, 64 / 50 us ss_cold, 41 / 23 us ff_hot (10 / 100 us ramp) | ptat_start |
+| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 280.1 kHz | loop, tt |
+| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.15 uW | loop, tt |
+| Counter against VCO edges (N = 64) | 0 counts | 0 | cosim, tt, ss_cold, ff_hot |
+| Lock flag against the edges | 0 windows | 0 | cosim, tt, ss_cold, ff_hot |
+| Lock raised by the end | 1 | 1 | cosim, tt, ss_cold, ff_hot |
+| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.011 %/V | line, tt (the row asks for the extracted core) |
+| Supply injection, 100 mV at 4.7 MHz | ≤ 0.15 % | 0.048 % tt, 0.141 % ss_cold, 0.076 % ff_hot | inject |
+| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 118 / 109 us tt, 129 / 80 us ss_cold, 103 / 95 us ff_hot | settle |
+| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 59 / 42 us tt, 64 / 50 us ss_cold, 41 / 23 us ff_hot | ptat_start |
 | OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
-| Trimmed error, model agreement | | not built | model, agreement |
-| Counter bench, reset test, flow | | not built | counter, flow |
+| Trimmed and untrimmed error, model agreement | | not built | model, agreement |
+| Counter bench, reset test, flow slack and violations | | not built | counter, flow |
 
-Other figures the benches print, from the same runs at tt: VX − VREF 0.1 mV, the step at X
-22.8 mV, the sampled CS2 voltage over VREF (F-to-I gain) 1.0045, the core's VDS 292 mV (M1) and 236 to 239 mV (M2) at both supplies, η = 1.155, the
-tail time constant of the frequency error about 17 us, and the settled follower gate, X and
-vout 34 to 58 us after VDD reached 1.62 V. fPTAT is 257.6 kHz at ss_cold (0 C) and 316.5 kHz at
-ff_hot (70 C). Every unmet row and every part not yet built is listed, with its reason, in
-`signoff/pending`, which CI prints.
+The same run prints more figures. At tt, VX − VREF is 0.10 mV, the charge-sharing step at X
+is 20.9 mV, and the voltage sampled on CS2 over VREF (the F-to-I gain) is 1.004. The core's
+VDS is 292 mV for M1 and 236 to 239 mV for M2 at both supplies, and η is 1.155 (1.163 at
+ss_cold, 1.147 at ff_hot). The settled fPTAT is 257.7 kHz at ss_cold (0 C) and 316.5 kHz at
+ff_hot (70 C). X, the follower gate and vout reach their final values 18 to 68 us after VDD
+reaches 1.62 V. The settle figure takes fPTAT over 8 periods, because the 4-period frequency
+carries a beat of about ±0.3 % between the fREF sampling and fPTAT. Every unmet row and every
+part not yet built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Building and checking
 
@@ -70,12 +72,13 @@ calls `make test`.
 
 Tools needed: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off,
 and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice with XSPICE
-and d_cosim, xschem, Icarus Verilog, Verilator and Yosys, Python 3, and the sky130A kit under
+and d_cosim, xschem, Icarus Verilog, Python 3 and GNU make, and the sky130A kit under
 `$PDK_ROOT`.
 
-One whole-loop run of 600 us at ss_cold took 149 CPU seconds (a hand run of the loop deck on this
-machine, one thread); a run of every bench at every
-corner takes about 60 CPU minutes, about 10 minutes of wall time on 8 cores.
+One whole-loop run of 600 us at ss_cold took 149 CPU seconds (a hand run of the loop deck on
+this machine, one thread, at a 20 ns time step; the decks now use 10 ns). The whole of `.ci/run`
+took 9.6 minutes of wall time and 64 CPU minutes on 8 cores, so it should finish in about 35
+minutes on 2 cores.
 
 ## Layout of the tree
 
