@@ -8,8 +8,10 @@ R-3) was found later by reading the plan against the specification, again withou
 The table gives the fix that is in the design now and the run that covers it. "Not run yet"
 means exactly that: the covering run does not exist in this tree.
 
-Figures quoted here come from ``signoff sim`` runs of the benches named, on the schematic
-netlists (no layout is drawn yet), at the typical corner unless another is named.
+Figures quoted here are on the schematic netlists (no layout is drawn yet). Those of the
+sign-off benches (loop, cosim, settle, inject, line, ptat_start, ota_loop) come from the
+``signoff run`` that ``.ci/run`` makes; those of a deck under ``benches/blocks`` come from hand
+runs of that deck with the same kit models. The corner is tt unless another is named.
 
 .. list-table::
    :header-rows: 1
