@@ -21,11 +21,7 @@ tran 10n 420u
 * mean frequency over 40 periods after settling (the loop settles in about 150 us)
 meas tran t_first when v(fptat_pin)=v(level) rise=1 from=250u
 meas tran t_last when v(fptat_pin)=v(level) rise=41 from=250u
-if t_last > t_first
-  let fptat_khz = 40 / (t_last - t_first) / 1e3
-else
-  let fptat_khz = -1
-end
+let fptat_khz = 40 / (t_last - t_first) / 1e3
 
 * power over the same interval
 let supply_power = -v(vdd_pin) * i(vsupply)

@@ -3,7 +3,7 @@
 .subckt kalvin_tick VDD VSS FREF VREF FPTAT
 
 * The blocks run from a filtered rail. Without it, a 100 mV square wave on VDD rectifies
-* in the PTAT generator and moves fPTAT by 1.8 %.
+* in the PTAT generator and moves fPTAT by 1.8 % (hand run of the inject deck at tt).
 xfilter VDD VSS vdd_core rail_filter
 
 * reference clock and PTAT generator

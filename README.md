@@ -77,8 +77,8 @@ and d_cosim, xschem, Icarus Verilog, Python 3 and GNU make, and the sky130A kit 
 
 One whole-loop run of 600 us at ss_cold took 149 CPU seconds (a hand run of the loop deck on
 this machine, one thread, at a 20 ns time step; the decks now use 10 ns). The whole of `.ci/run`
-took 9.0 minutes of wall time and 61 CPU minutes on 8 cores, so it should finish in about 35
-minutes on 2 cores.
+took 10.6 minutes of wall time and 72 CPU minutes on 8 cores (its run on the commit before this
+text), so it should finish in about 40 minutes on 2 cores.
 
 ## Layout of the tree
 
