@@ -20,7 +20,7 @@ set num_threads=1
 save fptat_pin load_out level
 
 * clean run
-tran 10n 520u
+tran 10n 560u
 meas tran clean_first when v(fptat_pin)=v(level) rise=1 from=350u
 meas tran clean_last when v(fptat_pin)=v(level) rise=41 from=350u
 let f_clean = 40 / (clean_last - clean_first)
@@ -30,7 +30,7 @@ set clean_hz = "$&f_clean"
 * injected run, same start
 alterparam injection=0.1
 reset
-tran 10n 520u
+tran 10n 560u
 meas tran dirty_first when v(fptat_pin)=v(level) rise=1 from=350u
 meas tran dirty_last when v(fptat_pin)=v(level) rise=41 from=350u
 meas tran dirty_load_first when v(load_out)=v(level) fall=1 from=350u
