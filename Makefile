@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim sim test unit signoff pending clean
+.PHONY: all netlist cosim sim test unit signoff pending mismatch lockin clean
 
 all: netlist cosim
 
@@ -42,6 +42,18 @@ build/tb/tick_counter_tb.vvp: rtl/tick_counter.sv tb/tick_counter_tb.sv
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Sweeps too long for CI; their results are recorded in doc/mismatch.md and doc/lockin.md.
+# JOBS is the number of simulations run at once.
+JOBS ?= 4
+
+mismatch: all
+	signoff sim char/mismatch.toml loop -j $(JOBS) --out build/mismatch
+	$(PYTHON) scripts/trim_error.py build/mismatch/spec/values.csv --markdown | tee build/mismatch/trim_error.md
+
+lockin: all
+	signoff sim char/lockin.toml loop -j $(JOBS) --out build/lockin
+	$(PYTHON) scripts/lockin_steps.py build/lockin/spec/values.csv | tee build/lockin/steps.txt
 
 pending:
 	@echo "signoff/pending:"
