@@ -3,14 +3,15 @@
 CELLS := rail_filter ptat_core ptat_gen ota ftoi comparator vco clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/kalvin_tick.toml
 PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim sim test unit signoff pending clean
+.PHONY: all netlist layout picture cosim sim test unit signoff pending clean
 
-all: netlist cosim
+all: netlist layout cosim
 
 netlist: $(NETLISTS)
 
@@ -19,6 +20,21 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@ || { echo "no netlist written for $<"; exit 1; }
+
+# Magic runs in build/gds, so any file it leaves stays there
+layout: build/gds/ptat_core.gds
+
+build/gds/ptat_core.gds: layout/ptat_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ptat_core.tcl > ptat_core.log 2>&1 \
+		|| { cat ptat_core.log; exit 1; }
+	@test -s $@ || { echo "no GDS written by layout/ptat_core.tcl"; exit 1; }
+
+picture: doc/ptat_core_layout.png
+
+doc/ptat_core_layout.png: build/gds/ptat_core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 cosim: build/cosim/tick_cosim.vvp
 
@@ -41,6 +57,7 @@ build/tb/tick_counter_tb.vvp: rtl/tick_counter.sv tb/tick_counter_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 signoff: all
+	signoff run signoff/ptat_core.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -20,12 +20,7 @@ xcmp vdd_core VSS iptat_cmp vout hold comparator
 xvco vdd_core VSS vout vbn FPTAT vco
 xclkptat vdd_core VSS FPTAT phi1f phi2f clkgen
 
-* wire load, local nets (5 fF)
-cw_gate gate VSS 5f
-cw_d1 d1 VSS 5f
-cw_d2 d2 VSS 5f
-cw_s2 s2 VSS 5f
-cw_cs1 cs1 VSS 5f
+* wire load, local nets (5 fF); the core's own nets take their wiring from its extraction
 cw_gate_f gate_f VSS 5f
 cw_x x VSS 5f
 cw_start start VSS 5f
