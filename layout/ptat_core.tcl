@@ -17,7 +17,7 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# via1 and via2 cells are drawn with 0.085 um of metal beyond the cut along the track
+# via1 is drawn 0.32 um long, so the metal reaches 0.085 um past its cut along the track
 proc via1 {x y {dir v}} {
     if {$dir eq "v"} {
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -51,7 +51,8 @@ set finger_edge [expr {$mos_nf * $finger / 2.0 - 0.165}]
 rect m1 -$finger_edge [expr {$gate_y - 0.115}] $finger_edge [expr {$gate_y + 0.115}]
 rect m1 -$finger_edge [expr {-$gate_y - 0.115}] $finger_edge [expr {-$gate_y + 0.115}]
 
-# capacitor unit: 7 um x 7 um MIM, bottom plate also brought up to metal4 at its right edge
+# capacitor unit: 7 um x 7 um MIM, about 100 fF; the generator also brings the bottom plate up to
+# metal4 at its right edge
 set cap_side 7
 
 load ptat_core_cunit -silent
