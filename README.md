@@ -30,9 +30,11 @@ The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capaci
 
 ## Results
 
-Every figure below is from `signoff run` of `signoff/kalvin_tick.toml`, run by `.ci/run` in a
-fresh clone of this tree, on the schematic netlists. No block is drawn yet, so nothing here
-comes from an extracted layout.
+Every figure in the table is from `signoff run` of `signoff/kalvin_tick.toml`, run by `.ci/run`
+in a fresh clone of this tree, on the schematic netlists, before ptat_core was drawn. ptat_core
+is now the one drawn block, and every bench of the loop simulates its extraction. The line and
+loop figures with the extracted core are in `doc/ptat_core_layout.md`, with the run that made
+them.
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
@@ -58,22 +60,33 @@ reaches 1.62 V. The settle figure takes fPTAT over 8 periods, because the 4-peri
 carries a beat of about ±0.3 % between the fREF sampling and fPTAT. Every unmet row and every
 part not yet built is listed, with its reason, in `signoff/pending`, which CI prints.
 
+## Layout
+
+ptat_core is the one drawn block. Its transistor array (M1 in the centre of eight M2 units,
+inside a ring of sixteen dummies) sits on the left, and the CS1:CS2 array (14:6 units,
+common-centroid, inside a ring of 22 dummies) on the right. `doc/ptat_core_layout.md` gives the
+floorplan and the check results.
+
+![ptat_core layout](doc/ptat_core_layout.png)
+
 ## Building and checking
 
 The test command is
 
     make test
 
-It netlists the xschem cells, compiles the counter for the co-simulation, runs the unit tests of
+It netlists the xschem cells, draws ptat_core with Magic (`make layout`, which writes
+`build/gds/ptat_core.gds`), compiles the counter for the co-simulation, runs the unit tests of
 the project's own measurement scripts and the counter's directed checks, runs `signoff run` on
-`signoff/kalvin_tick.toml` and prints `signoff/pending`. `make sim` runs the whole circuit at tt
+`signoff/ptat_core.toml` (DRC, LVS, extraction and the core's capacitor ratio) and on
+`signoff/kalvin_tick.toml`, and prints `signoff/pending`. `make sim` runs the whole circuit at tt
 and prints fPTAT, the power and the counter's windows. `.ci/run` installs what the checks use and
 calls `make test`.
 
 Tools needed: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off,
 and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice with XSPICE
-and d_cosim, xschem, Icarus Verilog, Python 3 and GNU make, and the sky130A kit under
-`$PDK_ROOT`.
+and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Python 3 and GNU make, and the
+sky130A kit under `$PDK_ROOT`. `make picture` redraws `doc/ptat_core_layout.png` with KLayout.
 
 One whole-loop run of 600 us at ss_cold took 149 CPU seconds (a hand run of the loop deck on
 this machine, one thread, at a 20 ns time step; the decks now use 10 ns). The whole of `.ci/run`
@@ -86,6 +99,7 @@ text), so it should finish in about 40 minutes on 2 cores.
 |---|---|
 | `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen |
 | `spice/kalvin_tick.spice` | top level: the leaves, their wiring and its estimated load |
+| `layout/` | Magic script that draws ptat_core, and the KLayout script for its picture |
 | `rtl/tick_counter.sv` | frequency counter |
 | `cosim/tick_cosim.sv` | counter with N = 64 for d_cosim, one input and one output vector |
 | `benches/` | sign-off decks; `benches/blocks/` holds block characterisation decks for hand runs |
@@ -93,7 +107,7 @@ text), so it should finish in about 40 minutes on 2 cores.
 | `tb/` | directed checks of the counter |
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | design review, and a note on each design failure met so far (`doc/failures/`) |
+| `doc/` | design review, the core's layout note, and a note on each design failure met so far (`doc/failures/`) |
 
 ## Counter and trim
 
