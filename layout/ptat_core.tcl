@@ -30,10 +30,6 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-proc via4 {x y} {
-    rect via4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-}
-
 # transistor unit: W = 80 um as four 20 um fingers of L = 4 um, a square cell
 set mos_w 20
 set mos_l 4

@@ -2,7 +2,7 @@
 
 ptat_core holds the PTAT pair and the two sampling capacitors. `layout/ptat_core.tcl` draws it in
 Magic: the kit's generators draw one transistor unit and one capacitor unit, and the script
-places them, wires them on metal2 to metal5 and labels the ports on metal. `make layout` writes
+places them, wires them on metal1 to metal4 and labels the ports on metal. `make layout` writes
 `build/gds/ptat_core.gds`, and `make picture` redraws `doc/ptat_core_layout.png` from it.
 
 ![ptat_core layout](ptat_core_layout.png)
