@@ -58,7 +58,7 @@ capacitor array has 22 dummies (it had 5).
 
 ## Checks
 
-`signoff run signoff/ptat_core.toml -j 1` on commit 272b474 passed (SIGNOFF PASS):
+`signoff run signoff/ptat_core.toml -j 1` on commit 4a7d47d passed (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
