@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim sim test unit signoff pending clean
+.PHONY: all netlist cosim sim test unit signoff pending clean crossings inject-unfiltered
 
 all: netlist cosim
 
@@ -39,6 +39,22 @@ unit: build/tb/tick_counter_tb.vvp
 build/tb/tick_counter_tb.vvp: rtl/tick_counter.sv tb/tick_counter_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Bench-only copy of the top level with the rail filter bypassed, for finding where supply
+# injection rectifies. Every block then sits on VDD itself.
+build/bench/kalvin_tick_unfiltered.spice: spice/kalvin_tick.spice
+	@mkdir -p $(@D)
+	sed -e '/^xfilter /d' -e 's/vdd_core/VDD/g' -e 's/^\(\.subckt\|\.ends\) kalvin_tick/&_unfiltered/' $< > $@
+
+# block benches at the crossings of process, supply, temperature and passives (doc/crossings.md)
+CROSSING_BENCHES := ptat_start ota_loop ptat_gen_op ftoi_gain vco_tune clkgen_check rail_filter_check
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
+crossings: netlist
+	signoff sim char/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
+
+# ptat_gen and the whole loop under supply injection with the rail filter bypassed, at tt
+inject-unfiltered: netlist build/bench/kalvin_tick_unfiltered.spice
+	signoff sim char/inject.toml ptat_inject inject_unfiltered --corner tt -j 2 --out build/inject_unfiltered | tee build/inject_unfiltered.log
 
 signoff: all
 	signoff run $(CONFIG)

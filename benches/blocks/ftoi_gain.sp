@@ -85,7 +85,8 @@ set t2v = $&t2
 set tbv = $&tb
 set tav = $&ta
 
-save v(x) v(vref) v(gate_f) v(xota.tail) v(xota.nd) i(vdd) i(viout)
+save v(x) v(vref) v(gate_f) v(xota.tail) v(xota.nd) i(vdd) i(viout) v(vdda)
++ v(xftoi.pg) v(xftoi.pm) v(xftoi.om) v(iout_cmp)
 + @m.xftoi.xmf1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xftoi.xmf2.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xftoi.xmf3.msky130_fd_pr__nfet_03v3_nvt[id] @m.xftoi.xmf4.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xftoi.xmf5.msky130_fd_pr__nfet_03v3_nvt[id] @m.xftoi.xmf6.msky130_fd_pr__nfet_03v3_nvt[id]
@@ -100,6 +101,13 @@ let idf = @m.xftoi.xmf1.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xftoi.xmf2.msky130
 let vdiff = v(x) - v(vref)
 let vsd_out = v(xota.tail) - v(gate_f)
 let vsd_diode = v(xota.tail) - v(xota.nd)
+
+* saturated devices of the follower branch and the IOUT/4 copy
+let vds_mf = v(xftoi.pg) - v(x)
+let vsd_mmc = v(xftoi.pm) - v(xftoi.pg)
+let vsd_mm = v(vdda) - v(xftoi.pm)
+let vsd_moc = v(xftoi.om) - v(iout_cmp)
+let vsd_mo = v(vdda) - v(xftoi.om)
 
 * A failed measurement keeps its old value, and an average over a window
 * that the run never reached reads 0, so every figure is checked below.
@@ -120,6 +128,16 @@ meas tran gate_avg avg v(gate_f) from=$t1v to=$t2v
 meas tran vsd_out_min min vsd_out from=$t1v to=$t2v
 meas tran vsd_diode_min min vsd_diode from=$t1v to=$t2v
 meas tran x_before find v(x) at=$tbv
+let mf_min = -1
+let mmc_min = -1
+let mm_min = -1
+let moc_min = -1
+let mo_min = -1
+meas tran mf_min min vds_mf from=$t1v to=$t2v
+meas tran mmc_min min vsd_mmc from=$t1v to=$t2v
+meas tran mm_min min vsd_mm from=$t1v to=$t2v
+meas tran moc_min min vsd_moc from=$t1v to=$t2v
+meas tran mo_min min vsd_mo from=$t1v to=$t2v
 meas tran x_after find v(x) at=$tav
 
 * figures
@@ -134,6 +152,15 @@ if vsd_diode_min < vsd_out_min
   let vsd_pair_mv = vsd_diode_min*1e3
 end
 let gate_f_v = gate_avg
+let vds_mf_mv = mf_min*1e3
+let vsd_mirror_mv = mmc_min*1e3
+if mm_min < mmc_min
+  let vsd_mirror_mv = mm_min*1e3
+end
+let vsd_copy_mv = moc_min*1e3
+if mo_min < moc_min
+  let vsd_copy_mv = mo_min*1e3
+end
 let supply_na = -idd_avg*1e9
 let power_uw = -idd_avg*$vhv*1e6
 let fptat_khz = $fpv/1e3
@@ -159,6 +186,9 @@ echo "iout_cmp_na = $&iout_cmp_na"
 echo "copy_ratio = $&copy_ratio"
 echo "vsd_pair_mv = $&vsd_pair_mv"
 echo "gate_f_v = $&gate_f_v"
+echo "vds_mf_mv = $&vds_mf_mv"
+echo "vsd_mirror_mv = $&vsd_mirror_mv"
+echo "vsd_copy_mv = $&vsd_copy_mv"
 echo "supply_na = $&supply_na"
 echo "power_uw = $&power_uw"
 .endc

@@ -45,6 +45,7 @@ XLn2 lsink lsink vhalf VDDL sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58
 .control
 set num_threads=1
 save i(Vm1) i(Vdd) v(VDD) v(s2) v(gate) v(vbp) v(vbpc) v(vbn) v(d1) v(d2) v(xgen.p1) v(xgen.p2) v(xgen.ncas) v(tkelvin)
++ v(xgen.nb) v(xgen.p6) v(xgen.p9) v(iptat_cmp)
 tran 5n 160u 0 20n
 
 * averages over the last 20 us
@@ -62,6 +63,10 @@ meas tran vd2 avg v(d2) from=140u to=160u
 meas tran vp1 avg v(xgen.p1) from=140u to=160u
 meas tran vp2 avg v(xgen.p2) from=140u to=160u
 meas tran idd avg i(Vdd) from=140u to=160u
+meas tran vnb avg v(xgen.nb) from=140u to=160u
+meas tran vp6 avg v(xgen.p6) from=140u to=160u
+meas tran vp9 avg v(xgen.p9) from=140u to=160u
+meas tran vcmp avg v(iptat_cmp) from=140u to=160u
 
 * figures; node vectors keep their names, so the lines get a suffix
 let ut = 1.380649e-23*tk/1.602176634e-19
@@ -76,7 +81,35 @@ let pu_vsd_m2 = vdd_avg - vp2
 let vds_m1 = vd1
 let vds_m2 = vd2 - vs2
 let idd_na = -idd*1e9
+
+* drain-source voltage of each saturated device that is not a diode, in mV
+let vds_mq1 = vp1 - vgate
+let vds_mq2 = vp2 - vbp_avg
+let vds_mn1 = vgate - vd1
+let vds_mn2 = vbp_avg - vd2
+let vds_mb3 = vdd_avg - vncas
+let vds_mb6 = vdd_avg - vp6
+let vds_mb7 = vp6 - vbn_avg
+let vds_mb9 = vdd_avg - vp9
+let vds_mb10 = vp9 - vcmp
+let vds_all = vector(13)
+let vds_all[0] = pu_vsd_m1
+let vds_all[1] = pu_vsd_m2
+let vds_all[2] = vds_m2
+let vds_all[3] = vds_mq1
+let vds_all[4] = vds_mq2
+let vds_all[5] = vds_mn1
+let vds_all[6] = vds_mn2
+let vds_all[7] = vds_mb3
+let vds_all[8] = vds_mb6
+let vds_all[9] = vds_mb9
+let vds_all[10] = vds_mb10
+let vds_all[11] = vds_mb7
+let vds_all[12] = vds_m1
+let headroom_mv = vecmin(vds_all)*1e3
+
 let power_uw = -idd*vdd_avg*1e6
 print iptat_na dv_mv eta vbp_v vbpc_v vbn_v vgate vncas pu_vsd_m1 pu_vsd_m2 vds_m1 vds_m2 idd_na power_uw
+print vds_mq1 vds_mq2 vds_mn1 vds_mn2 vds_mb3 vds_mb6 vds_mb7 vds_mb9 vds_mb10 headroom_mv
 .endc
 .end

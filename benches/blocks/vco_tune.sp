@@ -43,6 +43,13 @@ cw_voutp voutp 0 20f
 xvp vddp 0 voutp vbn fptatp vco
 clp fptatp 0 25f
 
+* comparator in normal operation with vout held at the vco's lock voltage, for its headroom
+biun vddb icmpn i = 22.5n*(temper+273.15)/300.15
+cw_icmpn icmpn 0 20f
+vholdn holdn 0 0
+xcn vddb 0 icmpn voutn holdn comparator
+vvn vddb voutn 0.85
+
 * one wavefront in each ring
 .ic v(xv.r0)=0 v(xv.r1)=1.5 v(xv.r2)=0 v(xv.r3)=1.5 v(xv.r4)=0 v(xv.r5)=1.5
 .ic v(xvi.r0)=0 v(xvi.r1)=1.5 v(xvi.r2)=0 v(xvi.r3)=1.5 v(xvi.r4)=0 v(xvi.r5)=1.5
@@ -62,7 +69,7 @@ let x = $vddc/2
 set vh = $&x
 let x = 280e3*($tc + 273.15)/300.15
 set ftarget = $&x
-save v(fptat) v(fptati) v(fptatp) v(voutp) i(vddv)
+save v(fptat) v(fptati) v(fptatp) v(voutp) i(vddv) v(voutn) v(xcn.om) v(xcn.dm) v(icmpn)
 
 * injection source idle until its run
 alter @vinj[pulse] = [ 0 0 0 1n 1n 105.4n 212.8n ]
@@ -113,6 +120,7 @@ set vsglock = $&x
 let x = $ftarget*ln($fhi/$flo)/($hi - $lo)/1e6
 set kvco = $&x
 alter vvo dc = $vsglock
+alter vvn dc = $vsglock
 tran 2n 30u
 let t1 = -1
 let t2 = -1
@@ -132,6 +140,13 @@ let kvco_mhz_per_v = $kvco
 let vco_supply_na = -ivco*1e9
 let vco_power_uw = -ivco*$vddc*1e6
 let fptat_rise_ns = (tr9 - tr1)*1e9
+meas tran vom find v(xcn.om) at=25u
+meas tran vdm find v(xcn.dm) at=25u
+meas tran voutn_lock find v(voutn) at=25u
+let cmp_vds_out_mv = vom*1e3
+let cmp_vds_cascode_mv = (voutn_lock - vom)*1e3
+let cmp_vds_in_mv = vdm*1e3
+let copy_room_mv = $vsglock*1e3
 echo "fptat_target_khz = $&fptat_target_khz"
 echo "fptat_khz = $&fptat_khz"
 echo "vout_lock_v = $&vout_lock_v"
@@ -139,10 +154,14 @@ echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "vco_supply_na = $&vco_supply_na"
 echo "vco_power_uw = $&vco_power_uw"
 echo "fptat_rise_ns = $&fptat_rise_ns"
+echo "cmp_vds_out_mv = $&cmp_vds_out_mv"
+echo "cmp_vds_cascode_mv = $&cmp_vds_cascode_mv"
+echo "cmp_vds_in_mv = $&cmp_vds_in_mv"
+echo "copy_room_mv = $&copy_room_mv"
 
 * ceiling with vout at VSS
 alter vvo dc = $vddc
-tran 1n 12u
+tran 1n 20u
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(fptat)=$vh rise=3

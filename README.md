@@ -67,7 +67,10 @@ The test command is
 It netlists the xschem cells, compiles the counter for the co-simulation, runs the unit tests of
 the project's own measurement scripts and the counter's directed checks, runs `signoff run` on
 `signoff/kalvin_tick.toml` and prints `signoff/pending`. `make sim` runs the whole circuit at tt
-and prints fPTAT, the power and the counter's windows. `.ci/run` installs what the checks use and
+and prints fPTAT, the power and the counter's windows. `make crossings` runs the block benches
+at the crossings of process, supply, temperature and passives (char/crossings.toml, results in
+doc/crossings.md), and `make inject-unfiltered` runs ptat_gen and the whole loop under supply
+injection with the rail filter bypassed. `.ci/run` installs what the checks use and
 calls `make test`.
 
 Tools needed: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off,
@@ -93,7 +96,8 @@ text), so it should finish in about 40 minutes on 2 cores.
 | `tb/` | directed checks of the counter |
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | design review, and a note on each design failure met so far (`doc/failures/`) |
+| `char/` | characterisation configurations run by make targets, outside CI |
+| `doc/` | design review, corner crossings, rail filter, and a note on each design failure met so far (`doc/failures/`) |
 
 ## Counter and trim
 

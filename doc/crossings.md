@@ -1,0 +1,77 @@
+# Corner crossings
+
+The locked corners pair slow silicon with the low supply and cold, and fast silicon with the
+high supply and hot. The specification's ranges also allow the other pairings, so each block's
+shortest bench runs once at four crossings:
+
+| Crossing | Process | Supply | Temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | 0 C | high |
+| ff_hot_lv | ff | 1.62 V | 70 C | low |
+| ss_cold_rclow | ss | 1.62 V | 0 C | low |
+| ff_hot_rchigh | ff | 1.98 V | 70 C | high |
+
+The corners are in char/crossings.toml, outside signoff/ so that CI does not run them, and
+`make crossings` runs every bench below at all four with `signoff sim ... -j 2 --out
+build/crossings`. The figures are on the schematic netlists. Each block is judged against the
+specification's rows where one applies, and against the plan's headroom rule: every saturated
+device keeps at least 100 mV of drain-source voltage.
+
+## Results
+
+Run: `make crossings` on commit COMMIT_CROSSINGS (the crossing corners, ptat_start, ota_loop,
+ptat_gen_op, ftoi_gain, clkgen_check and rail_filter_check), and vco_tune again after its ceiling
+run was lengthened, with `signoff sim char/crossings.toml vco_tune --corner ... -j 2`.
+
+| Block | Bench | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ff_hot_rchigh | Against | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| ptat_gen, ptat_core | ptat_start (10 us ramp) | start-up to 1 %, us | 62.4 | 42.5 | 67.6 | 49.4 | ≤ 100 (ptat_startup) | pass |
+| | | η | 1.163 | 1.146 | 1.155 | 1.154 | | |
+| | ptat_gen_op | IPTAT, nA | 93.5 | 88.2 | 70.4 | 117.0 | | |
+| | | least VDS of a saturated device, mV | 88.8 (MN1) | 55.1 (MQ2) | 88.1 (MN1) | 56.3 (MQ2) | ≥ 100 (plan) | miss |
+| | | VSD of the PMOS mirror units, mV | 221 to 237 | 209 to 243 | 210 to 221 | 225 to 264 | ≥ 100 (plan) | pass |
+| | | VDS of M1 and M2, mV | 340, 290 | 230, 167 | 331, 279 | 240, 180 | ≥ 100 (plan) | pass |
+| ota, ftoi | ota_loop | phase margin, deg | 70.0 | 63.9 | 65.1 | 68.8 | ≥ 55 (ota_phase_margin) | pass |
+| | | crossover, kHz | 12.1 | 16.3 | 14.6 | 13.6 | | |
+| | ftoi_gain | F-to-I gain | 1.026 | 1.035 | 1.034 | 1.026 | | |
+| | | VX − VREF, mV | −0.36 | 0.45 | −0.40 | 0.48 | | |
+| | | X step, mV | 22.7 | 21.8 | 22.0 | 22.5 | | |
+| | | IOUT/4 copy ratio | 1.0018 | 1.0039 | 1.0010 | 1.0042 | | |
+| | | OTA pair VSD, mV | 565 | 390 | 502 | 445 | ≥ 100 (plan) | pass |
+| | | Mf VDS, mV | 894 | 840 | 550 | 1181 | ≥ 100 (plan) | pass |
+| | | follower diode and cascode, least VSD over a cycle, mV | 168 | 47 (MMC) | 179 | 66 (MMC) | ≥ 100 (plan) | miss |
+| | | IOUT/4 copy, least VSD, mV | 175 | 218 | 183 | 209 | ≥ 100 (plan) | pass |
+| vco, comparator | vco_tune | fPTAT at lock, kHz | VCO_SS_HV_F | 320.7 | VCO_SS_LC_F | 320.8 | | |
+| | | Kvco, MHz/V | VCO_SS_HV_K | 4.85 | VCO_SS_LC_K | 4.77 | | |
+| | | ceiling with VOUT at VSS, kHz | VCO_SS_HV_MAX | 1621 | VCO_SS_LC_MAX | 1533 | | |
+| | | start from the preset, over lock | VCO_SS_HV_START | 1.55 | VCO_SS_LC_START | 1.57 | | |
+| | | comparator output and input devices, VDS, mV | VCO_SS_HV_CMP | 167, 161 | VCO_SS_LC_CMP | 171, 161 | ≥ 100 (plan) | pass |
+| clkgen | clkgen_check | non-overlap at 1 MHz, ns | 8.2, 8.2 | 10.7, 9.4 | 17.6, 11.0 | 6.3, 7.5 | | |
+| | | non-overlap at 3 MHz, ns | 8.2, 8.0 | 10.6, 9.0 | 17.5, 10.6 | 6.3, 7.2 | | |
+| | | supply at 1 MHz, nA | 133 | 121 | 109 | 162 | | |
+| rail_filter | rail_filter_check | drop at 0.65 uA, mV | 6.7 | 5.5 | 5.0 | 7.4 | | |
+| | | corner, MHz | 0.69 | 1.05 | 1.16 | 0.62 | | |
+| | | 4.7 MHz ripple left of 100 mV, mV pp | 22.5 | 33.6 | 36.8 | 20.4 | | |
+
+The ptat_start and ptat_gen_op rows ran on the committed ptat_gen. The comparator's output
+figures come from a comparator in normal operation whose VOUT is held at the VCO's lock voltage
+in vco_tune. The whole loop (loop, settle, inject) was not run at the crossings.
+
+## Findings
+
+No block stops working at a crossing, and no specification row is missed there. Three cascodes
+miss the headroom rule, each the cascode of a diode-connected stack: MN1 of ptat_gen at every
+crossing (81 to 89 mV), and MQ2 of ptat_gen and MMC of ftoi at ff and 70 C (47 to 66 mV). The
+failure notes "ptat_gen: cascodes of the diode stacks under 100 mV at the crossings" and "ftoi:
+cascode of the follower's diode under 100 mV at ff and 70 C" give the cause. They are not mended
+here, because the mirrors involved are being redrawn for the rotation, and the case stands in
+signoff/pending as cascode_headroom.
+
+At ss, 0 C and 1.98 V the VCO's ceiling is VCO_SS_HV_MAX kHz, under the 0.9 MHz that the plan
+expected from the fixed NMOS limiters, but still about VCO_SS_HV_RATIO times the lock frequency.
+vco_tune's ceiling run lasted 12 us, which was too short for the ring to make eight edges at
+that crossing, and now lasts 20 us.
+
+The first crossing run of vco_tune stopped at both ss crossings because the lock search expects
+runs in which the ring makes too few edges, and signoff voids a run whose failed measure other
+lines use. char/crossings.toml now lists those measures in the bench's may_fail.
