@@ -19,9 +19,9 @@ device keeps at least 100 mV of drain-source voltage.
 
 ## Results
 
-Run: `make crossings` on commit COMMIT_CROSSINGS (the crossing corners, ptat_start, ota_loop,
+Run: `make crossings` on the benches of commit 85b7d1a (ptat_start, ota_loop,
 ptat_gen_op, ftoi_gain, clkgen_check and rail_filter_check), and vco_tune again after its ceiling
-run was lengthened, with `signoff sim char/crossings.toml vco_tune --corner ... -j 2`.
+run was lengthened, with `signoff sim char/crossings.toml vco_tune --corner ss_cold_hv,ss_cold_rclow,ff_hot_lv,ff_hot_rchigh -j 1 --out build/crossings_vco`.
 
 | Block | Bench | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ff_hot_rchigh | Against | Verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -41,11 +41,11 @@ run was lengthened, with `signoff sim char/crossings.toml vco_tune --corner ... 
 | | | Mf VDS, mV | 894 | 840 | 550 | 1181 | ≥ 100 (plan) | pass |
 | | | follower diode and cascode, least VSD over a cycle, mV | 168 | 47 (MMC) | 179 | 66 (MMC) | ≥ 100 (plan) | miss |
 | | | IOUT/4 copy, least VSD, mV | 175 | 218 | 183 | 209 | ≥ 100 (plan) | pass |
-| vco, comparator | vco_tune | fPTAT at lock, kHz | VCO_SS_HV_F | 320.7 | VCO_SS_LC_F | 320.8 | | |
-| | | Kvco, MHz/V | VCO_SS_HV_K | 4.85 | VCO_SS_LC_K | 4.77 | | |
-| | | ceiling with VOUT at VSS, kHz | VCO_SS_HV_MAX | 1621 | VCO_SS_LC_MAX | 1533 | | |
-| | | start from the preset, over lock | VCO_SS_HV_START | 1.55 | VCO_SS_LC_START | 1.57 | | |
-| | | comparator output and input devices, VDS, mV | VCO_SS_HV_CMP | 167, 161 | VCO_SS_LC_CMP | 171, 161 | ≥ 100 (plan) | pass |
+| vco, comparator | vco_tune | fPTAT at lock, kHz | 255.5 | 320.7 | 255.3 | 320.8 | | |
+| | | Kvco, MHz/V | 4.05 | 4.85 | 4.14 | 4.77 | | |
+| | | ceiling with VOUT at VSS, kHz | 666 | 1621 | 846 | 1533 | | |
+| | | start from the preset, over lock | 1.23 | 1.55 | 1.18 | 1.57 | | |
+| | | comparator output and input devices, VDS, mV | 139, 133 | 167, 161 | 135, 133 | 171, 161 | ≥ 100 (plan) | pass |
 | clkgen | clkgen_check | non-overlap at 1 MHz, ns | 8.2, 8.2 | 10.7, 9.4 | 17.6, 11.0 | 6.3, 7.5 | | |
 | | | non-overlap at 3 MHz, ns | 8.2, 8.0 | 10.6, 9.0 | 17.5, 10.6 | 6.3, 7.2 | | |
 | | | supply at 1 MHz, nA | 133 | 121 | 109 | 162 | | |
@@ -67,8 +67,8 @@ cascode of the follower's diode under 100 mV at ff and 70 C" give the cause. The
 here, because the mirrors involved are being redrawn for the rotation, and the case stands in
 signoff/pending as cascode_headroom.
 
-At ss, 0 C and 1.98 V the VCO's ceiling is VCO_SS_HV_MAX kHz, under the 0.9 MHz that the plan
-expected from the fixed NMOS limiters, but still about VCO_SS_HV_RATIO times the lock frequency.
+At ss, 0 C and 1.98 V the VCO's ceiling is 666 kHz, under the 0.9 MHz that the plan
+expected from the fixed NMOS limiters, but still about 2.6 times the lock frequency.
 vco_tune's ceiling run lasted 12 us, which was too short for the ring to make eight edges at
 that crossing, and now lasts 20 us.
 

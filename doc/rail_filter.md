@@ -11,17 +11,17 @@ the start detector rectified supply ripple".
 ## Drop
 
 The inject bench prints the mean of VDD − vdd_core over its measurement window in the clean
-run, with the whole IP as the load:
+run, with the whole IP as the load (benches of commit 85b7d1a):
 
 | Corner | Drop | Run |
 |---|---|---|
 | tt (1.8 V, 27 C) | 6.04 mV | `signoff sim signoff/kalvin_tick.toml inject --corner tt` |
 | ss_cold (1.62 V, 0 C) | 6.27 mV | `signoff sim signoff/kalvin_tick.toml inject --corner ss_cold` |
-| ff_hot (1.98 V, 70 C) | DROP_FF mV | `signoff sim signoff/kalvin_tick.toml inject --corner ff_hot` |
+| ff_hot (1.98 V, 70 C) | 6.89 mV | `signoff sim signoff/kalvin_tick.toml inject --corner ff_hot` |
 
 At ff and 70 C the IP draws more current, but res_low puts the resistor at 8.5 kohm. With
 res_high at the same point the resistor is 11.3 kohm (rail_filter_check, ff_hot_rchigh), so the
-drop there is about 11.3/8.5 times the ff_hot figure, DROP_FF_HIGH mV (estimated, not run with the
+drop there is about 11.3/8.5 times the ff_hot figure, about 9.2 mV (estimated, not run with the
 whole IP). Every drop is well inside the 250 mV that the ss_cold stack leaves over.
 
 ## Noise into the loop
