@@ -84,7 +84,7 @@ text), so it should finish in about 40 minutes on 2 cores.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen |
+| `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen, and the sequencers rotator9, rotator5 and toggle with their symbols |
 | `spice/kalvin_tick.spice` | top level: the leaves, their wiring and its estimated load |
 | `rtl/tick_counter.sv` | frequency counter |
 | `cosim/tick_cosim.sv` | counter with N = 64 for d_cosim, one input and one output vector |
@@ -93,7 +93,7 @@ text), so it should finish in about 40 minutes on 2 cores.
 | `tb/` | directed checks of the counter |
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | design review, and a note on each design failure met so far (`doc/failures/`) |
+| `doc/` | design review, the rotation of the current copies (`doc/rotation.md`), and a note on each design failure met so far (`doc/failures/`) |
 
 ## Counter and trim
 
