@@ -54,3 +54,29 @@ The copy ratios are characterised by benches/blocks/copy_ratios.sp: ptat_gen, pt
 The 20-sample run is `signoff sim char/copy_ratios.toml copy_ratios -j 2` (tt, 0, 35 and 70 C).
 
 ## Results
+
+Every figure below is from the schematic netlists of commit 7038af8.
+
+Without mismatch at tt and 35 C (a hand run of benches/blocks/copy_ratios.sp through ngspice, with the cells and models that `signoff sim char/copy_ratios.toml copy_ratios --corner tt --samples 0 --at temp=35` writes, one run of about 5 minutes):
+
+| Ratio | Held, % | Rotating, % |
+|---|---|---|
+| core, M1 side over M2 side | +1.36 | +0.74 |
+| IPTAT/4 copy over the M2-side unit mean | +0.71 | −0.18 |
+| comparator output over input | +0.39 | +0.36 |
+| IOUT/4 copy over the ftoi diode unit mean | +0.29 | +0.41 |
+
+These are systematic errors, the same for every part. The held core error comes from the cascode sources: p2 sits 18 mV above p1 because the M2 cascodes drain into the vbp diode and the M1 cascodes into the core gate, and the rotation cannot remove a difference that belongs to the destination. It changes by 0.6 % when the rotation runs, which moves fPTAT but is common to all parts.
+
+The 20-sample run at 0, 35 and 70 C has not been made, so the table of mean and σ for each ratio, held against rotating, is still open. A first run of four samples at 35 C only (`signoff sim char/copy_ratios.toml copy_ratios --samples 4 --at temp=35 -j 1`, about 12 minutes a run on the shared machine) gives, as range and σ over the four samples:
+
+| Ratio | Held, % | σ held | Rotating, % | σ rotating |
+|---|---|---|---|---|
+| core, M1 side over M2 side | +0.51 to +2.47 | 0.90 | +0.66 to +0.90 | 0.105 |
+| IPTAT/4 copy over the M2-side unit mean | +0.44 to +2.09 | 0.83 | −0.17 to −0.04 | 0.065 |
+| comparator output over input | −2.10 to +1.94 | 1.70 | −0.59 to +0.51 | 0.48 |
+| IOUT/4 copy over the ftoi diode unit mean | −1.36 to +5.75 | 2.91 | +0.36 to +0.57 | 0.089 |
+
+The three PMOS rotations cut the spread by 9 to 30 times. The comparator swap cuts it by only 3.5 times; its cause is not found yet, and four samples are too few to say more.
+
+The whole loop at tt (`signoff sim signoff/kalvin_tick.toml loop --corner tt`) gives fPTAT = 240.0 kHz against 266 to 294 kHz, and 2.45 uW against 2.5 uW (1.2 uW stretch, missed), with a step of 49 mV at X against 21 mV before the rotation. The same bench on an earlier version of the sequencers, with the flops on one clock pair, gave 281.8 kHz and 1.98 uW. The loop deck runs with a 10 ns step, at which the sequencers double-step (doc/failures/rotator_coarse-step.md), so this run does not show the rotation as it is meant to work; it took 19 CPU minutes. settle and cosim were not run.
