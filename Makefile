@@ -1,6 +1,6 @@
 # kalvin-tick build and checks
 
-CELLS := rail_filter ptat_core ptat_gen ota ftoi comparator vco clkgen rotator9 rotator5 toggle
+CELLS := rail_filter ptat_core ptat_gen ota ftoi comparator vco clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

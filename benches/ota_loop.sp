@@ -20,22 +20,7 @@ vhold hold 0 0
 
 * blocks, loop broken at the OTA's inverting input
 xota vdda 0 vref inn gate_f vbp vbpc ota
-xftoi vdda 0 phi1f phi2f vref vbp vbpc hold gate_f x cs2 iout_cmp
-+ sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5 ftoi
-
-* copy rotation held in its first state (unit 1 on the copy)
-xrot vddb 0 0 vddb sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5 rotator5
-Cs_sel1 sel1 0 25f
-Cs_sel2 sel2 0 25f
-Cs_sel3 sel3 0 25f
-Cs_sel4 sel4 0 25f
-Cs_sel5 sel5 0 25f
-Cs_selb1 selb1 0 25f
-Cs_selb2 selb2 0 25f
-Cs_selb3 selb3 0 25f
-Cs_selb4 selb4 0 25f
-Cs_selb5 selb5 0 25f
-
+xftoi vdda 0 phi1f phi2f vref vbp vbpc hold gate_f x cs2 iout_cmp ftoi
 lbreak x inn 1e9
 cbreak inn drive 1
 vdrive drive 0 dc 0 ac 1

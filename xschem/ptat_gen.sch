@@ -24,7 +24,7 @@ T {core mirror} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1a L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l17 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=u1}
+C {lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 20 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
 T {PU unit, IPTAT/4} 50 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MQ1a L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -36,7 +36,7 @@ T {PC unit} 50 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MP2a L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l25 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 430 0 0 {name=l26 sig_type=std_logic lab=u5}
+C {lab_pin.sym} 20 430 0 0 {name=l26 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 20 400 0 0 {name=l27 sig_type=std_logic lab=VDD}
 T {PU unit, IPTAT/4} 50 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 560 0 0 {name=MQ2a L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -48,7 +48,7 @@ T {PC unit} 50 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=MP1b L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 0 0 0 {name=l33 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 500 30 0 0 {name=l34 sig_type=std_logic lab=u2}
+C {lab_pin.sym} 500 30 0 0 {name=l34 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 500 0 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {PU unit, IPTAT/4} 530 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 160 0 0 {name=MQ1b L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -60,7 +60,7 @@ T {PC unit} 530 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 400 0 0 {name=MP2b L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 370 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 400 0 0 {name=l41 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 500 430 0 0 {name=l42 sig_type=std_logic lab=u6}
+C {lab_pin.sym} 500 430 0 0 {name=l42 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 500 400 0 0 {name=l43 sig_type=std_logic lab=VDD}
 T {PU unit, IPTAT/4} 530 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 560 0 0 {name=MQ2b L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -72,7 +72,7 @@ T {PC unit} 530 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MP1c L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 0 0 0 {name=l49 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 980 30 0 0 {name=l50 sig_type=std_logic lab=u3}
+C {lab_pin.sym} 980 30 0 0 {name=l50 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 980 0 0 0 {name=l51 sig_type=std_logic lab=VDD}
 T {PU unit, IPTAT/4} 1010 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 160 0 0 {name=MQ1c L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -84,7 +84,7 @@ T {PC unit} 1010 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 400 0 0 {name=MP2c L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 370 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 400 0 0 {name=l57 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 980 430 0 0 {name=l58 sig_type=std_logic lab=u7}
+C {lab_pin.sym} 980 430 0 0 {name=l58 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=VDD}
 T {PU unit, IPTAT/4} 1010 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 560 0 0 {name=MQ2c L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -96,7 +96,7 @@ T {PC unit} 1010 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP1d L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 0 0 0 {name=l65 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1460 30 0 0 {name=l66 sig_type=std_logic lab=u4}
+C {lab_pin.sym} 1460 30 0 0 {name=l66 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1460 0 0 0 {name=l67 sig_type=std_logic lab=VDD}
 T {PU unit, IPTAT/4} 1490 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 160 0 0 {name=MQ1d L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -108,7 +108,7 @@ T {PC unit} 1490 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 400 0 0 {name=MP2d L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 400 0 0 {name=l73 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1460 430 0 0 {name=l74 sig_type=std_logic lab=u8}
+C {lab_pin.sym} 1460 430 0 0 {name=l74 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1460 400 0 0 {name=l75 sig_type=std_logic lab=VDD}
 T {PU unit, IPTAT/4} 1490 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 560 0 0 {name=MQ2d L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -215,7 +215,7 @@ T {NU unit diode} 1090 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 900 0 0 {name=MB9 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 870 0 0 {name=l138 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 900 0 0 {name=l139 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1580 930 0 0 {name=l140 sig_type=std_logic lab=u9}
+C {lab_pin.sym} 1580 930 0 0 {name=l140 sig_type=std_logic lab=p9}
 C {lab_pin.sym} 1580 900 0 0 {name=l141 sig_type=std_logic lab=VDD}
 T {PU unit} 1610 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1060 0 0 {name=MB10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -435,172 +435,3 @@ C {lab_pin.sym} 4220 2510 0 0 {name=l275 sig_type=std_logic lab=h2}
 C {lab_pin.sym} 4260 2540 0 0 {name=l276 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4260 2510 0 0 {name=l277 sig_type=std_logic lab=VSS}
 T {output driver} 4290 2490 0 0 0.2 0.2 {}
-T {rotation: each PU unit joins the M1 cascodes, the M2 cascodes or the copy cascode for one fREF cycle} 4800 -200 0 0 0.3 0.3 {}
-T {to the M1 side (p1)} 4760 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=MSA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4820 0 0 0 {name=lr1 sig_type=std_logic lab=VDD}
-T {minimum size, 0.3 mV at IU; p1, p2, p9 sit within mV, so on and off charge cancel} 4840 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 -30 0 0 {name=lr2 sig_type=std_logic lab=u1}
-C {lab_pin.sym} 4820 30 0 0 {name=lr3 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 4780 0 2 0 {name=lr4 sig_type=std_logic lab=m1b1}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 0 0 0 {name=MSA2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120 0 0 0 {name=lr5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120 -30 0 0 {name=lr6 sig_type=std_logic lab=u2}
-C {lab_pin.sym} 5120 30 0 0 {name=lr7 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 5080 0 2 0 {name=lr8 sig_type=std_logic lab=m1b2}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 0 0 0 {name=MSA3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 0 0 0 {name=lr9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5420 -30 0 0 {name=lr10 sig_type=std_logic lab=u3}
-C {lab_pin.sym} 5420 30 0 0 {name=lr11 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 5380 0 2 0 {name=lr12 sig_type=std_logic lab=m1b3}
-C {sky130_fd_pr/pfet_01v8.sym} 5700 0 0 0 {name=MSA4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5720 0 0 0 {name=lr13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5720 -30 0 0 {name=lr14 sig_type=std_logic lab=u4}
-C {lab_pin.sym} 5720 30 0 0 {name=lr15 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 5680 0 2 0 {name=lr16 sig_type=std_logic lab=m1b4}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 0 0 0 {name=MSA5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6020 0 0 0 {name=lr17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6020 -30 0 0 {name=lr18 sig_type=std_logic lab=u5}
-C {lab_pin.sym} 6020 30 0 0 {name=lr19 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 5980 0 2 0 {name=lr20 sig_type=std_logic lab=m1b5}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 0 0 0 {name=MSA6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6320 0 0 0 {name=lr21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6320 -30 0 0 {name=lr22 sig_type=std_logic lab=u6}
-C {lab_pin.sym} 6320 30 0 0 {name=lr23 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 6280 0 2 0 {name=lr24 sig_type=std_logic lab=m1b6}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 0 0 0 {name=MSA7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6620 0 0 0 {name=lr25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6620 -30 0 0 {name=lr26 sig_type=std_logic lab=u7}
-C {lab_pin.sym} 6620 30 0 0 {name=lr27 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 6580 0 2 0 {name=lr28 sig_type=std_logic lab=m1b7}
-C {sky130_fd_pr/pfet_01v8.sym} 6900 0 0 0 {name=MSA8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6920 0 0 0 {name=lr29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6920 -30 0 0 {name=lr30 sig_type=std_logic lab=u8}
-C {lab_pin.sym} 6920 30 0 0 {name=lr31 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 6880 0 2 0 {name=lr32 sig_type=std_logic lab=m1b8}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 0 0 0 {name=MSA9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220 0 0 0 {name=lr33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 7220 -30 0 0 {name=lr34 sig_type=std_logic lab=u9}
-C {lab_pin.sym} 7220 30 0 0 {name=lr35 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 7180 0 2 0 {name=lr36 sig_type=std_logic lab=m1b9}
-T {to the M2 side (p2)} 4760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 220 0 0 {name=MSB1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4820 220 0 0 {name=lr37 sig_type=std_logic lab=VDD}
-T {minimum size, 0.3 mV at IU; p1, p2, p9 sit within mV, so on and off charge cancel} 4840 200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 190 0 0 {name=lr38 sig_type=std_logic lab=u1}
-C {lab_pin.sym} 4820 250 0 0 {name=lr39 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 4780 220 2 0 {name=lr40 sig_type=std_logic lab=m2b1}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 220 0 0 {name=MSB2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120 220 0 0 {name=lr41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120 190 0 0 {name=lr42 sig_type=std_logic lab=u2}
-C {lab_pin.sym} 5120 250 0 0 {name=lr43 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 5080 220 2 0 {name=lr44 sig_type=std_logic lab=m2b2}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 220 0 0 {name=MSB3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 220 0 0 {name=lr45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5420 190 0 0 {name=lr46 sig_type=std_logic lab=u3}
-C {lab_pin.sym} 5420 250 0 0 {name=lr47 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 5380 220 2 0 {name=lr48 sig_type=std_logic lab=m2b3}
-C {sky130_fd_pr/pfet_01v8.sym} 5700 220 0 0 {name=MSB4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5720 220 0 0 {name=lr49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5720 190 0 0 {name=lr50 sig_type=std_logic lab=u4}
-C {lab_pin.sym} 5720 250 0 0 {name=lr51 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 5680 220 2 0 {name=lr52 sig_type=std_logic lab=m2b4}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 220 0 0 {name=MSB5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6020 220 0 0 {name=lr53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6020 190 0 0 {name=lr54 sig_type=std_logic lab=u5}
-C {lab_pin.sym} 6020 250 0 0 {name=lr55 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 5980 220 2 0 {name=lr56 sig_type=std_logic lab=m2b5}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 220 0 0 {name=MSB6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6320 220 0 0 {name=lr57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6320 190 0 0 {name=lr58 sig_type=std_logic lab=u6}
-C {lab_pin.sym} 6320 250 0 0 {name=lr59 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 6280 220 2 0 {name=lr60 sig_type=std_logic lab=m2b6}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 220 0 0 {name=MSB7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6620 220 0 0 {name=lr61 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6620 190 0 0 {name=lr62 sig_type=std_logic lab=u7}
-C {lab_pin.sym} 6620 250 0 0 {name=lr63 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 6580 220 2 0 {name=lr64 sig_type=std_logic lab=m2b7}
-C {sky130_fd_pr/pfet_01v8.sym} 6900 220 0 0 {name=MSB8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6920 220 0 0 {name=lr65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6920 190 0 0 {name=lr66 sig_type=std_logic lab=u8}
-C {lab_pin.sym} 6920 250 0 0 {name=lr67 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 6880 220 2 0 {name=lr68 sig_type=std_logic lab=m2b8}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 220 0 0 {name=MSB9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220 220 0 0 {name=lr69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 7220 190 0 0 {name=lr70 sig_type=std_logic lab=u9}
-C {lab_pin.sym} 7220 250 0 0 {name=lr71 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 7180 220 2 0 {name=lr72 sig_type=std_logic lab=m2b9}
-T {to the copy (p9)} 4760 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 440 0 0 {name=MSC1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4820 440 0 0 {name=lr73 sig_type=std_logic lab=VDD}
-T {minimum size, 0.3 mV at IU; p1, p2, p9 sit within mV, so on and off charge cancel} 4840 420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 410 0 0 {name=lr74 sig_type=std_logic lab=u1}
-C {lab_pin.sym} 4820 470 0 0 {name=lr75 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 4780 440 2 0 {name=lr76 sig_type=std_logic lab=cpb1}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 440 0 0 {name=MSC2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120 440 0 0 {name=lr77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120 410 0 0 {name=lr78 sig_type=std_logic lab=u2}
-C {lab_pin.sym} 5120 470 0 0 {name=lr79 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 5080 440 2 0 {name=lr80 sig_type=std_logic lab=cpb2}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 440 0 0 {name=MSC3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 440 0 0 {name=lr81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5420 410 0 0 {name=lr82 sig_type=std_logic lab=u3}
-C {lab_pin.sym} 5420 470 0 0 {name=lr83 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 5380 440 2 0 {name=lr84 sig_type=std_logic lab=cpb3}
-C {sky130_fd_pr/pfet_01v8.sym} 5700 440 0 0 {name=MSC4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5720 440 0 0 {name=lr85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5720 410 0 0 {name=lr86 sig_type=std_logic lab=u4}
-C {lab_pin.sym} 5720 470 0 0 {name=lr87 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 5680 440 2 0 {name=lr88 sig_type=std_logic lab=cpb4}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 440 0 0 {name=MSC5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6020 440 0 0 {name=lr89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6020 410 0 0 {name=lr90 sig_type=std_logic lab=u5}
-C {lab_pin.sym} 6020 470 0 0 {name=lr91 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 5980 440 2 0 {name=lr92 sig_type=std_logic lab=cpb5}
-C {sky130_fd_pr/pfet_01v8.sym} 6300 440 0 0 {name=MSC6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6320 440 0 0 {name=lr93 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6320 410 0 0 {name=lr94 sig_type=std_logic lab=u6}
-C {lab_pin.sym} 6320 470 0 0 {name=lr95 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 6280 440 2 0 {name=lr96 sig_type=std_logic lab=cpb6}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 440 0 0 {name=MSC7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6620 440 0 0 {name=lr97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6620 410 0 0 {name=lr98 sig_type=std_logic lab=u7}
-C {lab_pin.sym} 6620 470 0 0 {name=lr99 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 6580 440 2 0 {name=lr100 sig_type=std_logic lab=cpb7}
-C {sky130_fd_pr/pfet_01v8.sym} 6900 440 0 0 {name=MSC8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6920 440 0 0 {name=lr101 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6920 410 0 0 {name=lr102 sig_type=std_logic lab=u8}
-C {lab_pin.sym} 6920 470 0 0 {name=lr103 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 6880 440 2 0 {name=lr104 sig_type=std_logic lab=cpb8}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 440 0 0 {name=MSC9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220 440 0 0 {name=lr105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 7220 410 0 0 {name=lr106 sig_type=std_logic lab=u9}
-C {lab_pin.sym} 7220 470 0 0 {name=lr107 sig_type=std_logic lab=p9}
-C {lab_pin.sym} 7180 440 2 0 {name=lr108 sig_type=std_logic lab=cpb9}
-C {ipin.sym} -2600 640 0 0 {name=pr1 lab=m1b1}
-C {ipin.sym} -2600 680 0 0 {name=pr2 lab=m1b2}
-C {ipin.sym} -2600 720 0 0 {name=pr3 lab=m1b3}
-C {ipin.sym} -2600 760 0 0 {name=pr4 lab=m1b4}
-C {ipin.sym} -2600 800 0 0 {name=pr5 lab=m1b5}
-C {ipin.sym} -2600 840 0 0 {name=pr6 lab=m1b6}
-C {ipin.sym} -2600 880 0 0 {name=pr7 lab=m1b7}
-C {ipin.sym} -2600 920 0 0 {name=pr8 lab=m1b8}
-C {ipin.sym} -2600 960 0 0 {name=pr9 lab=m1b9}
-C {ipin.sym} -2600 1000 0 0 {name=pr10 lab=m2b1}
-C {ipin.sym} -2600 1040 0 0 {name=pr11 lab=m2b2}
-C {ipin.sym} -2600 1080 0 0 {name=pr12 lab=m2b3}
-C {ipin.sym} -2600 1120 0 0 {name=pr13 lab=m2b4}
-C {ipin.sym} -2600 1160 0 0 {name=pr14 lab=m2b5}
-C {ipin.sym} -2600 1200 0 0 {name=pr15 lab=m2b6}
-C {ipin.sym} -2600 1240 0 0 {name=pr16 lab=m2b7}
-C {ipin.sym} -2600 1280 0 0 {name=pr17 lab=m2b8}
-C {ipin.sym} -2600 1320 0 0 {name=pr18 lab=m2b9}
-C {ipin.sym} -2600 1360 0 0 {name=pr19 lab=cpb1}
-C {ipin.sym} -2600 1400 0 0 {name=pr20 lab=cpb2}
-C {ipin.sym} -2600 1440 0 0 {name=pr21 lab=cpb3}
-C {ipin.sym} -2600 1480 0 0 {name=pr22 lab=cpb4}
-C {ipin.sym} -2600 1520 0 0 {name=pr23 lab=cpb5}
-C {ipin.sym} -2600 1560 0 0 {name=pr24 lab=cpb6}
-C {ipin.sym} -2600 1600 0 0 {name=pr25 lab=cpb7}
-C {ipin.sym} -2600 1640 0 0 {name=pr26 lab=cpb8}
-C {ipin.sym} -2600 1680 0 0 {name=pr27 lab=cpb9}

@@ -22,23 +22,7 @@ vhold hold 0 0
 
 * blocks
 xota vdda 0 vref x gate_f vbp vbpc ota
-xftoi vdda 0 phi1f phi2f vref vbp vbpc hold gate_f x cs2 iout_cmp
-+ sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5 ftoi
-
-* copy rotation on the bench clock, one state a period
-vstart start 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0)
-xrot vddb 0 phi1f start sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5 rotator5
-Cs_sel1 sel1 0 25f
-Cs_sel2 sel2 0 25f
-Cs_sel3 sel3 0 25f
-Cs_sel4 sel4 0 25f
-Cs_sel5 sel5 0 25f
-Cs_selb1 selb1 0 25f
-Cs_selb2 selb2 0 25f
-Cs_selb3 selb3 0 25f
-Cs_selb4 selb4 0 25f
-Cs_selb5 selb5 0 25f
-
+xftoi vdda 0 phi1f phi2f vref vbp vbpc hold gate_f x cs2 iout_cmp ftoi
 
 * CS2 stand-in, seven unit capacitors as in ptat_core
 xcs1 cs2 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1

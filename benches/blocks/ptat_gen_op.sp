@@ -13,44 +13,7 @@ Rphi1 phi1s phi1r 1k
 Rphi2 phi2s phi2r 1k
 
 * device under test, core branch currents through Vm1 and Vm2
-Xgen VDD 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold
-+ m1b1 m1b2 m1b3 m1b4 m1b5 m1b6 m1b7 m1b8 m1b9
-+ m2b1 m2b2 m2b3 m2b4 m2b5 m2b6 m2b7 m2b8 m2b9
-+ cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 cpb7 cpb8 cpb9 ptat_gen
-
-* rotation of the mirror units, one state a switch cycle
-Xrot VDD 0 phi1r start
-+ m1b1 m1b2 m1b3 m1b4 m1b5 m1b6 m1b7 m1b8 m1b9
-+ m2b1 m2b2 m2b3 m2b4 m2b5 m2b6 m2b7 m2b8 m2b9
-+ cpb1 cpb2 cpb3 cpb4 cpb5 cpb6 cpb7 cpb8 cpb9 rotator9
-Cs_m1b1 m1b1 0 25f
-Cs_m1b2 m1b2 0 25f
-Cs_m1b3 m1b3 0 25f
-Cs_m1b4 m1b4 0 25f
-Cs_m1b5 m1b5 0 25f
-Cs_m1b6 m1b6 0 25f
-Cs_m1b7 m1b7 0 25f
-Cs_m1b8 m1b8 0 25f
-Cs_m1b9 m1b9 0 25f
-Cs_m2b1 m2b1 0 25f
-Cs_m2b2 m2b2 0 25f
-Cs_m2b3 m2b3 0 25f
-Cs_m2b4 m2b4 0 25f
-Cs_m2b5 m2b5 0 25f
-Cs_m2b6 m2b6 0 25f
-Cs_m2b7 m2b7 0 25f
-Cs_m2b8 m2b8 0 25f
-Cs_m2b9 m2b9 0 25f
-Cs_cpb1 cpb1 0 25f
-Cs_cpb2 cpb2 0 25f
-Cs_cpb3 cpb3 0 25f
-Cs_cpb4 cpb4 0 25f
-Cs_cpb5 cpb5 0 25f
-Cs_cpb6 cpb6 0 25f
-Cs_cpb7 cpb7 0 25f
-Cs_cpb8 cpb8 0 25f
-Cs_cpb9 cpb9 0 25f
-
+Xgen VDD 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen
 Xcore 0 gate d1 d2 s2 cs1 cs2 ptat_core
 Vm1 d1g d1 0
 Vm2 d2g d2 0

@@ -38,8 +38,7 @@ ck2i k2i 0 20f
 biu vddp icmp i = 22.5n*(temper+273.15)/300.15
 cw_icmp icmp 0 20f
 vhold hold 0 0
-* comparator halves held in their first state
-xc vddp 0 icmp voutp hold 0 vddp comparator
+xc vddp 0 icmp voutp hold comparator
 cw_voutp voutp 0 20f
 xvp vddp 0 voutp vbn fptatp vco
 clp fptatp 0 25f

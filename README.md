@@ -100,7 +100,7 @@ text), so it should finish in about 40 minutes on 2 cores.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen, and the sequencers rotator9, rotator5 and toggle with their symbols |
+| `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen |
 | `spice/kalvin_tick.spice` | top level: the leaves, their wiring and its estimated load |
 | `layout/` | Magic script that draws ptat_core, and the KLayout script for its picture |
 | `rtl/tick_counter.sv` | frequency counter |
@@ -111,7 +111,7 @@ text), so it should finish in about 40 minutes on 2 cores.
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `char/` | characterisation configurations run by make targets, outside CI |
-| `doc/` | design review, the rotation of the current copies (`doc/rotation.md`), the core's layout note, corner crossings, rail filter, and a note on each design failure met so far (`doc/failures/`) |
+| `doc/` | design review, the core's layout note, corner crossings, rail filter, and a note on each design failure met so far (`doc/failures/`) |
 
 ## Counter and trim
 
