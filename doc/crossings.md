@@ -64,8 +64,7 @@ miss the headroom rule, each the cascode of a diode-connected stack: MN1 of ptat
 crossing (81 to 89 mV), and MQ2 of ptat_gen and MMC of ftoi at ff and 70 C (47 to 66 mV). The
 failure notes "ptat_gen: cascodes of the diode stacks under 100 mV at the crossings" and "ftoi:
 cascode of the follower's diode under 100 mV at ff and 70 C" give the cause. They are not mended
-here, because the mirrors involved are being redrawn for the rotation, and the case stands in
-signoff/pending as cascode_headroom.
+in that run. They were then mended in the bias (below).
 
 At ss, 0 C and 1.98 V the VCO's ceiling is 666 kHz, under the 0.9 MHz that the plan
 expected from the fixed NMOS limiters, but still about 2.6 times the lock frequency.
@@ -75,3 +74,27 @@ that crossing, and now lasts 20 us.
 The first crossing run of vco_tune stopped at both ss crossings because the lock search expects
 runs in which the ring makes too few edges, and signoff voids a run whose failed measure other
 lines use. char/crossings.toml now lists those measures in the bench's may_fail.
+
+## After the headroom fix
+
+MB5, the lvt diode under the NMOS cascode bias of ptat_gen, went from W 10 to 30 um, and MB1,
+the vbpc diode, from W 0.5 to 3 um (the two failure notes give the reasoning), and ftoi_gain's
+bench bias now copies MB1. The benches that these touch ran again at the four crossings:
+`signoff sim char/crossings.toml ptat_gen_op ftoi_gain ptat_start ota_loop --corner
+ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh -j 4` on the schematics of the commit that
+carries this section.
+
+| Block | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ff_hot_rchigh | Against | Verdict |
+|---|---|---|---|---|---|---|---|
+| ptat_gen | MN1 VDS, mV | 121 | 120 | 120 | 122 | ≥ 100 (plan) | pass |
+| | MQ2 VSD, mV | 446 | 127 | 435 | 138 | ≥ 100 (plan) | pass |
+| | VSD of the PMOS mirror units, mV | 126 to 140 | 139 to 160 | 122 to 132 | 145 to 169 | ≥ 100 (plan) | pass |
+| | VDS of M2, mV | 258 | 129 | 247 | 140 | ≥ 100 (plan) | pass |
+| ftoi | follower diode and cascode, least VSD over a cycle, mV | 100 | 113 | 111 | 116 | ≥ 100 (plan) | pass |
+| | IOUT/4 copy, least VSD, mV | 106 | 139 | 115 | 129 | ≥ 100 (plan) | pass |
+| | F-to-I gain | 1.026 | 1.035 | 1.034 | 1.026 | | |
+| ptat_gen, ptat_core | ptat_start, start-up to 1 %, us | 62.7 | 43.2 | 58.2 | 49.5 | ≤ 100 (ptat_startup) | pass |
+| ota, ftoi | ota_loop, phase margin, deg | 70.0 | 63.9 | 65.1 | 68.8 | ≥ 55 (ota_phase_margin) | pass |
+
+The follower's diode stack keeps exactly 100 mV at ss, 0 C and 1.98 V, so it has no margin
+left there.
