@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch lockin crossings inject-unfiltered clean
+.PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch lockin crossings crossings-loop inject-unfiltered clean
 
 all: netlist layout cosim
 
@@ -65,8 +65,12 @@ build/bench/kalvin_tick_unfiltered.spice: spice/kalvin_tick.spice
 # block benches at the crossings of process, supply, temperature and passives (doc/crossings.md)
 CROSSING_BENCHES := ptat_start ota_loop ptat_gen_op ftoi_gain vco_tune clkgen_check rail_filter_check
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
-crossings: netlist
+crossings: all
 	signoff sim char/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
+
+# the whole loop at the same crossings
+crossings-loop: all
+	signoff sim char/crossings.toml loop --corner $(CROSSINGS) -j 2 --out build/crossings_loop | tee build/crossings_loop.log
 
 # ptat_gen and the whole loop under supply injection with the rail filter bypassed, at tt
 inject-unfiltered: netlist build/bench/kalvin_tick_unfiltered.spice

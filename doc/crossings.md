@@ -55,7 +55,8 @@ run was lengthened, with `signoff sim char/crossings.toml vco_tune --corner ss_c
 
 The ptat_start and ptat_gen_op rows ran on the committed ptat_gen. The comparator's output
 figures come from a comparator in normal operation whose VOUT is held at the VCO's lock voltage
-in vco_tune. The whole loop (loop, settle, inject) was not run at the crossings.
+in vco_tune. The whole loop is in the last section; settle and inject were not run at the
+crossings.
 
 ## Findings
 
@@ -98,3 +99,21 @@ carries this section.
 
 The follower's diode stack keeps exactly 100 mV at ss, 0 C and 1.98 V, so it has no margin
 left there.
+
+## The whole loop at the crossings
+
+`make crossings-loop` runs the loop deck (benches/loop.sp) at the four crossings with the
+extracted core, from char/crossings.toml. Run on commit 26e3617 with
+`signoff sim char/crossings.toml loop --corner ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh -j 3`.
+The loop locks at every crossing.
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|
+| fPTAT, kHz | 257.35 | 315.07 | 253.17 | 320.41 |
+| power, uW | 1.38 | 1.17 | 0.87 | 1.96 |
+| VX − VREF, mV | −0.28 | 0.50 | −0.38 | 0.57 |
+| step at X, mV | 22.4 | 22.2 | 22.0 | 23.0 |
+| F-to-I gain | 1.0044 | 1.0055 | 1.0028 | 1.0078 |
+
+The power and fPTAT rows of the specification are stated at tt only, so these figures are
+recorded and not judged.
