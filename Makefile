@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch lockin crossings crossings-loop inject-unfiltered clean
+.PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
 
 all: netlist layout cosim
 
@@ -67,6 +67,16 @@ CROSSING_BENCHES := ptat_start ota_loop ptat_gen_op ftoi_gain vco_tune clkgen_ch
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
 crossings: all
 	signoff sim char/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
+
+# Bench-only copy of the top level with ftoi's and the comparator's hold inputs tied low, so
+# that the follower gate and VOUT start from the rails (the start-up without its presets).
+build/bench/kalvin_tick_no_presets.spice: spice/kalvin_tick.spice
+	@mkdir -p $(@D)
+	sed -e '/^x\(ftoi\|cmp\) /s/ hold / VSS /' -e 's/^\(\.subckt\|\.ends\) kalvin_tick/&_no_presets/' $< > $@
+	@test $$(grep -c '^x.* hold ' $@) -eq 1 || { echo "hold is still wired in $@"; exit 1; }
+
+settle-no-presets: all build/bench/kalvin_tick_no_presets.spice
+	signoff sim char/presets.toml settle_no_presets --corner ss_cold --out build/settle_no_presets | tee build/settle_no_presets.log
 
 # the whole loop at the same crossings
 crossings-loop: all

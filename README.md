@@ -80,11 +80,20 @@ It netlists the xschem cells, draws ptat_core with Magic (`make layout`, which w
 the project's own measurement scripts and the counter's directed checks, runs `signoff run` on
 `signoff/ptat_core.toml` (DRC, LVS, extraction and the core's capacitor ratio) and on
 `signoff/kalvin_tick.toml`, and prints `signoff/pending`. `make sim` runs the whole circuit at tt
-and prints fPTAT, the power and the counter's windows. `make crossings` runs the block benches
-at the crossings of process, supply, temperature and passives (char/crossings.toml, results in
-doc/crossings.md), and `make inject-unfiltered` runs ptat_gen and the whole loop under supply
-injection with the rail filter bypassed. `.ci/run` installs what the checks use and
+and prints fPTAT, the power and the counter's windows. `.ci/run` installs what the checks use and
 calls `make test`.
+
+The sweeps that are too long for CI are make targets. Their results are recorded in doc/ with
+the command and the commit that made them. `JOBS` sets how many simulations run at once.
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make mismatch` | whole loop at tt, 20 mismatch samples at 0, 35 and 70 C, error after the 35 C trim | doc/mismatch.md |
+| `make lockin` | whole loop at tt in 0.25 C steps over 32 to 35 C and 46 to 50 C | doc/lockin.md |
+| `make crossings` | block benches at the crossings of process, supply, temperature and passives | doc/crossings.md |
+| `make crossings-loop` | whole loop at the same crossings | doc/crossings.md |
+| `make inject-unfiltered` | ptat_gen and the whole loop under supply injection with the rail filter bypassed | doc/failures/kalvin_tick-supply-injection.md |
+| `make settle-no-presets` | settling at ss_cold with the hold presets disabled | doc/design_review.rst (DR-4) |
 
 Tools needed: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off,
 and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice with XSPICE
@@ -106,7 +115,7 @@ text), so it should finish in about 40 minutes on 2 cores.
 | `rtl/tick_counter.sv` | frequency counter |
 | `cosim/tick_cosim.sv` | counter with N = 64 for d_cosim, one input and one output vector |
 | `benches/` | sign-off decks; `benches/blocks/` holds block characterisation decks for hand runs |
-| `scripts/` | measurements that read simulation output (co-simulation windows, settling) |
+| `scripts/` | measurements that read simulation output (co-simulation windows, settling, trimmed error, lock-in steps) |
 | `tb/` | directed checks of the counter |
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the pending list |
