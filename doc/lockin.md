@@ -1,0 +1,51 @@
+# Lock-in of fPTAT to fREF
+
+fPTAT passes 2/7 of fREF (285.7 kHz) near 33 C and 3/10 of fREF (300 kHz) near 48 C at tt. A
+disturbance at fREF or one of its harmonics that reaches the VCO can pull the loop onto such
+a ratio, and the reading then stays put while the temperature moves. `make lockin` runs the
+whole loop of the nominal part at tt (char/lockin.toml, loop deck with the extracted core) in
+0.25 C steps over 32 to 35 C and 46 to 50 C, and scripts/lockin_steps.py fits a line to each
+span and compares every step with the fitted slope.
+
+## Static copies
+
+Command `make lockin JOBS=4` on the circuit of commit 1b49874 (every current copy static, so
+this is not the case of an fREF-clocked ftoi rotation that the design review's DR-13 is
+about), 30 runs, none lost.
+
+| Temperature (C) | fPTAT (kHz) | Temperature (C) | fPTAT (kHz) |
+|---|---|---|---|
+| 32 | 284.12 | 46 | 296.93 |
+| 32.25 | 284.41 | 46.25 | 297.28 |
+| 32.5 | 284.62 | 46.5 | 297.33 |
+| 32.75 | 284.95 | 46.75 | 297.38 |
+| 33 | 285.06 | 47 | 297.78 |
+| 33.25 | 285.43 | 47.25 | 297.93 |
+| 33.5 | 285.59 | 47.5 | 298.25 |
+| 33.75 | 285.74 | 47.75 | 298.46 |
+| 34 | 286.00 | 48 | 298.64 |
+| 34.25 | 286.29 | 48.25 | 299.09 |
+| 34.5 | 286.57 | 48.5 | 299.11 |
+| 34.75 | 286.64 | 48.75 | 300.01 |
+| 35 | 287.03 | 49 | 300.00 |
+|  |  | 49.25 | 299.98 |
+|  |  | 49.5 | 299.99 |
+|  |  | 49.75 | 300.01 |
+|  |  | 50 | 299.92 |
+
+| Span | Slope (%/C) | Least step over slope | Greatest step over slope | Largest residual (C) |
+|---|---|---|---|---|
+| 32 to 35 C | 0.328 | 0.30 | 1.64 | 0.11 |
+| 46 to 50 C | 0.294 | −0.42 | 4.09 | 0.73 |
+
+From 48.75 C to 50 C fPTAT sits at 300.00 kHz (299.92 to 300.01 kHz over six points), where a
+line fitted to 46 to 48.5 C (0.90 kHz/C) runs from 299.37 to 300.49 kHz. The loop is locked to
+3/10 of fREF over at least 1.25 C, and a reading there is off by +0.71 C at 48.75 C and by
+−0.64 C at 50 C against that line. The step of 0.9 kHz from 48.5 to 48.75 C is the pull-in, and the run does not reach the upper
+end of the band. Near 2/7 of fREF the
+steps shrink to 0.3 of the slope around 285.7 kHz, but no point sits on the ratio.
+
+The cause is not found yet. The candidates are the disturbances at fREF that every static
+block carries: the CS1 switching in ptat_gen, the fREF clock generator on vdd_core behind the
+rail filter, and the bias lines that the VCO shares with ptat_gen. The case stands in
+signoff/pending (lockin_dead_band) and in doc/failures/kalvin_tick-lockin-300khz.md.
