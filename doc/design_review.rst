@@ -5,11 +5,14 @@ The plan was reviewed once before any design work, by reviewers who had no part 
 worked from the specification and the plan alone. Each finding below came with a failing case
 worked by hand from the plan's values and the kit's model files. A second set of cases (R-1 to
 R-3) was found later by reading the plan against the specification, again without simulation.
+After the first whole loop ran, the revised plan (rotation of every current copy, a fixed
+conversion for the η drift, the rail filter and CV of 5 pF) was reviewed again in the same way
+by a reviewer with no part in it, who also read the first loop's netlists (DR-11 to DR-15).
 The table gives the fix that is in the design now and the run that covers it. "Not run yet"
 means exactly that: the covering run does not exist in this tree.
 
-Figures quoted here are on the schematic netlists (no layout is drawn yet). Those of the
-sign-off benches (loop, cosim, settle, inject, line, ptat_start, ota_loop) come from the
+Figures quoted here are on the schematic netlists, with ptat_core extracted from its layout
+where the text says so. Those of the sign-off benches (loop, cosim, settle, inject, line, ptat_start, ota_loop) come from the
 ``signoff run`` that ``.ci/run`` makes; those of a deck under ``benches/blocks`` come from hand
 runs of that deck with the same kit models. The corner is tt unless another is named.
 
@@ -30,7 +33,9 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        each), so the rotation can be added without new devices. The rotation itself (dynamic
        element matching clocked by fREF) is not built.
      - Model bench with 20 samples printing each copy ratio at 0, 35 and 70 C: not run yet
-       (the model is not built). Listed in signoff/pending.
+       (the model is not built). ``make mismatch`` on the whole loop with static copies
+       (``doc/mismatch.md``): +1.68 C mean and 1.33 C σ at 0 C, −1.20 C and 1.39 C at
+       70 C, so ±5.67 C at 3σ. Listed in signoff/pending.
    * - DR-2
      - The OTA output cannot reach an nfet_01v8_lvt follower gate at ff and 70 C.
      - blocking
@@ -44,8 +49,9 @@ runs of that deck with the same kit models. The corner is tt unless another is n
      - blocking
      - NMOS cascodes on M1 and M2 with one shared gate; every mirror output and the
        comparator sink are cascoded.
-     - line bench: 0.011 %/V at tt; VDS of M1 292 mV and of M2 236 to 239 mV at both
-       supplies. The row asks for the extracted core, which is not drawn yet.
+     - line bench on the schematic core: 0.011 %/V at tt; VDS of M1 292 mV and of M2 236 to
+       239 mV at both supplies. On the extracted core (``signoff sim`` of the line bench at
+       tt, commit b0c0bbb): 0.113 %/V.
    * - DR-4
      - Start-up slews for 300 to 600 us because the OTA output, node X and VOUT start at the
        rails.
@@ -54,8 +60,12 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        hold is high the follower gate is preset to a replica of Mf and VOUT to a replica
        starve bias at about twice the lock current.
      - settle bench at every corner with 10 us and 100 us ramps, printing the times at which
-       VX, the follower gate and VOUT reach their final values. The run with the presets
-       disabled is not run yet.
+       VX, the follower gate and VOUT reach their final values. ``make settle-no-presets``
+       (ss_cold, 10 us ramp, the hold inputs of ftoi and the comparator tied low in a
+       bench-only copy of the top level, on the circuit of commit 1b49874 with the extracted
+       core): fPTAT settles 475 us after VDD reaches 1.62 V, against 300 us, and VX, the
+       follower gate and VOUT reach their final values after 380 to 394 us, so the presets
+       are needed.
    * - DR-5
      - A 1 MHz synchroniser aliases fPTAT above fREF/2 during pull-in.
      - serious
@@ -117,3 +127,50 @@ runs of that deck with the same kit models. The corner is tt unless another is n
      - The model is to trim each sample at 1.8 V and report the worst error over 0 to 70 C at
        1.62, 1.8 and 1.98 V, with supply coefficients simulated at the same corner.
      - Not built yet (the model). Listed in signoff/pending.
+   * - DR-11
+     - The core mirror is left out of the rotation. Its four M1-side lvt units stay fixed, so
+       M1:M2 has σ of about 4 %, a fixed ΔV offset of about 1.1 mV σ that reads 0.67 C σ at
+       0 and 70 C after the trim.
+     - blocking
+     - Planned: all nine PMOS units of ptat_gen rotate on fREF, with the copy switches at the
+       cascode sources. A first cut (a 9-state sequencer and three switches a unit) was built
+       and taken out again, because its sequencers double-step at the 10 ns step of the loop
+       decks (``doc/rotation.md``). The core mirror in the tree is static.
+     - ``make mismatch`` on static copies: ±5.67 C at 3σ after the trim (``doc/mismatch.md``).
+       The first cut's copy-ratio deck on four samples at 35 C: M1:M2 σ 0.90 % held, 0.105 %
+       rotating. The 20-sample run and ``make mismatch`` with the rotation: not run.
+   * - DR-12
+     - A comparator swap decoded from a 5-state ring splits 3 to 2 and leaves ε/5, about
+       ±0.57 C at 3σ.
+     - serious
+     - Planned: the comparator halves swap on a toggle of their own. Built in the first cut
+       only; the comparator in the tree is static.
+     - First cut, four samples at 35 C: σ 1.70 % held, 0.48 % swapping, a reduction of only
+       3.5 times whose cause is not found. The 20-sample run: not run.
+   * - DR-13
+     - ftoi units rotated on fREF see the F-to-I ripple at a different phase in each state and
+       pull fPTAT to 300 kHz (1.5 × fREF/5), a dead band of ±0.3 C near 48 C.
+     - serious
+     - Planned: the ftoi units rotate on fPTAT, one state per period. Built in the first cut
+       only; ftoi in the tree is static.
+     - ``make lockin`` on the static loop at tt (``doc/lockin.md``): fPTAT does lock to
+       3/10 of fREF, at 300.00 kHz from 48.75 to 50 C (up to 0.71 C off), with static
+       copies and so through another path than the one the finding names. With the ftoi
+       rotation on fPTAT: not run.
+   * - DR-14
+     - One conversion constant c1 cannot remove the symmetric part of the bow, so 0.33 C is
+       left at both ends, not 0.2 C.
+     - minor
+     - The budget carries 0.33 C. The conversion and its constant belong to the model, which
+       is not built yet.
+     - Model bench printing the residual at 0, 35 and 70 C at each corner: not run yet (the
+       model is not built). Listed in signoff/pending.
+   * - DR-15
+     - The rotators' power (about 0.35 uW) is not in the budget, and their edges dip
+       vdd_core by about 9 mV if they share it.
+     - minor
+     - Planned: the sequencers run from the unfiltered VDD, and their power counts in the
+       power row. In the first cut only.
+     - Loop bench at tt with the first cut: 2.45 uW against 2.5 uW, against 1.20 uW without
+       it, so its sequencers (334 devices in rotator9 alone) drew about 1.25 uW, not 0.35 uW.
+       With the static copies in the tree the loop reads 1.20 uW.
