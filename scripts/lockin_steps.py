@@ -9,9 +9,10 @@ slope, then one far above it.
 """
 
 import argparse
-import csv
 import re
 import sys
+
+from signoff_values import ValuesError, read_row
 
 WHERE = re.compile(r"^(?P<corner>\S+) temp=(?P<temp>-?[0-9.]+)$")
 
@@ -23,34 +24,18 @@ class StepError(Exception):
 def read_values(path, row):
     """fPTAT by temperature, in ascending temperature."""
     try:
-        with open(path, newline="") as handle:
-            lines = list(csv.DictReader(handle))
-    except OSError as error:
-        raise StepError(f"cannot read {path}: {error}")
-    except csv.Error as error:
-        raise StepError(f"{path}: {error}")
-    if not lines or "row" not in lines[0] or "where" not in lines[0] or "value" not in lines[0]:
-        raise StepError(f"{path}: no row, where and value columns")
-
+        figures = read_row(path, row)
+    except ValuesError as error:
+        raise StepError(str(error))
     values = {}
-    for number, line in enumerate(lines, 2):
-        if line["row"] != row:
-            continue
-        match = WHERE.match(line["where"] or "")
+    for where, value in figures:
+        match = WHERE.match(where)
         if not match:
-            raise StepError(f"{path} line {number}: cannot read where: {line['where']!r}")
-        try:
-            value = float(line["value"])
-        except (TypeError, ValueError):
-            raise StepError(f"{path} line {number}: not a number: {line['value']!r}")
-        if not value > 0:
-            raise StepError(f"{path} line {number}: frequency {value} is not positive")
+            raise StepError(f"{path}: cannot read where: {where!r}")
         temp = float(match["temp"])
         if temp in values:
-            raise StepError(f"{path} line {number}: {temp:g} C given twice")
+            raise StepError(f"{path}: {temp:g} C given twice")
         values[temp] = value
-    if not values:
-        raise StepError(f"{path}: no values of row {row}")
     return sorted(values.items())
 
 

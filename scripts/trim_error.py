@@ -7,10 +7,11 @@ the error at every other temperature with its mean, sigma and 3-sigma bounds.
 """
 
 import argparse
-import csv
 import math
 import re
 import sys
+
+from signoff_values import ValuesError, read_row
 
 KELVIN = 273.15
 WHERE = re.compile(r"^(?P<corner>\S+) temp=(?P<temp>-?[0-9.]+) sample (?P<sample>[0-9]+)$")
@@ -23,35 +24,19 @@ class TrimError(Exception):
 def read_values(path, row):
     """fPTAT by sample and temperature: {sample: {temp: value}}."""
     try:
-        with open(path, newline="") as handle:
-            lines = list(csv.DictReader(handle))
-    except OSError as error:
-        raise TrimError(f"cannot read {path}: {error}")
-    except csv.Error as error:
-        raise TrimError(f"{path}: {error}")
-    if not lines or "row" not in lines[0] or "where" not in lines[0] or "value" not in lines[0]:
-        raise TrimError(f"{path}: no row, where and value columns")
-
+        figures = read_row(path, row)
+    except ValuesError as error:
+        raise TrimError(str(error))
     samples = {}
-    for number, line in enumerate(lines, 2):
-        if line["row"] != row:
-            continue
-        match = WHERE.match(line["where"] or "")
+    for where, value in figures:
+        match = WHERE.match(where)
         if not match:
-            raise TrimError(f"{path} line {number}: cannot read where: {line['where']!r}")
-        try:
-            value = float(line["value"])
-        except (TypeError, ValueError):
-            raise TrimError(f"{path} line {number}: not a number: {line['value']!r}")
-        if not value > 0:
-            raise TrimError(f"{path} line {number}: frequency {value} is not positive")
+            raise TrimError(f"{path}: cannot read where: {where!r}")
         temp = float(match["temp"])
         sample = int(match["sample"])
         if temp in samples.setdefault(sample, {}):
-            raise TrimError(f"{path} line {number}: sample {sample} at {temp:g} C given twice")
+            raise TrimError(f"{path}: sample {sample} at {temp:g} C given twice")
         samples[sample][temp] = value
-    if not samples:
-        raise TrimError(f"{path}: no values of row {row}")
     return samples
 
 
