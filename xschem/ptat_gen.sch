@@ -164,7 +164,7 @@ C {lab_pin.sym} 4200 370 0 0 {name=l104 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 4200 430 0 0 {name=l105 sig_type=std_logic lab=VSS}
 T {CB1 unit, five give 6.4 x CS1} 4250 380 0 0 0.2 0.2 {}
 T {bias lines} 0 800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MB1 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MB1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l107 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 20 930 0 0 {name=l108 sig_type=std_logic lab=vbpc}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 500 1060 0 0 {name=l119 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 540 1090 0 0 {name=l120 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 540 1060 0 0 {name=l121 sig_type=std_logic lab=VSS}
 T {MN1 at 1/8 width and 1/8 current} 570 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1220 0 0 {name=MB5 L=4 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1220 0 0 {name=MB5 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1190 0 0 {name=l122 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 1220 0 0 {name=l123 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 540 1250 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1220 0 0 {name=l125 sig_type=std_logic lab=VSS}
-T {lvt at a third of M1 density: VGS about 0.13 V under VGS(M1) sets VDS(M1) and leaves MN1 over 100 mV} 570 1200 0 0 0.2 0.2 {}
+T {lvt at M1 density, VGS 0.1 V under VGS(M1) sets VDS(M1)} 570 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 900 0 0 {name=MB6 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 870 0 0 {name=l126 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 900 0 0 {name=l127 sig_type=std_logic lab=vbp}

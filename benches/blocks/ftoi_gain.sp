@@ -10,9 +10,8 @@ rref vrefb vref 1k
 bbias vbp 0 i = 22.5n*(temper+273.15)/300.15
 xpb bm vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xpbc vbp vbpc bm vddb sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* cascode bias as ptat_gen makes it: MB1 at IPTAT/8
-bcasc vbpc 0 i = 11.25n*(temper+273.15)/300.15
-xpcd vbpc vbpc vddb vddb sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+bcasc vbpc 0 i = 22.5n*(temper+273.15)/300.15
+xpcd vbpc vbpc vddb vddb sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * switch clock; period and levels set in .control
 vphi1 p1b 0 pulse(0 1 1u 5n 5n 1u 4u)

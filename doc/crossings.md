@@ -65,7 +65,8 @@ miss the headroom rule, each the cascode of a diode-connected stack: MN1 of ptat
 crossing (81 to 89 mV), and MQ2 of ptat_gen and MMC of ftoi at ff and 70 C (47 to 66 mV). The
 failure notes "ptat_gen: cascodes of the diode stacks under 100 mV at the crossings" and "ftoi:
 cascode of the follower's diode under 100 mV at ff and 70 C" give the cause. They are not mended
-in that run. They were then mended in the bias (below).
+in that run. A bias change that mended them was taken back (below), and the case stands in
+signoff/pending as cascode_headroom.
 
 At ss, 0 C and 1.98 V the VCO's ceiling is 666 kHz, under the 0.9 MHz that the plan
 expected from the fixed NMOS limiters, but still about 2.6 times the lock frequency.
@@ -76,14 +77,13 @@ The first crossing run of vco_tune stopped at both ss crossings because the lock
 runs in which the ring makes too few edges, and signoff voids a run whose failed measure other
 lines use. char/crossings.toml now lists those measures in the bench's may_fail.
 
-## After the headroom fix
+## A headroom attempt, taken back
 
 MB5, the lvt diode under the NMOS cascode bias of ptat_gen, went from W 10 to 30 um, and MB1,
-the vbpc diode, from W 0.5 to 3 um (the two failure notes give the reasoning), and ftoi_gain's
-bench bias now copies MB1. The benches that these touch ran again at the four crossings:
+the vbpc diode, from W 0.5 to 3 um, with ftoi_gain's bench bias copying MB1. The benches that
+these touch ran again at the four crossings:
 `signoff sim char/crossings.toml ptat_gen_op ftoi_gain ptat_start ota_loop --corner
-ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh -j 4` on the schematics of the commit that
-carries this section.
+ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh -j 4` on the schematics of commit 9d6a752.
 
 | Block | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ff_hot_rchigh | Against | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -97,8 +97,11 @@ carries this section.
 | ptat_gen, ptat_core | ptat_start, start-up to 1 %, us | 62.7 | 43.2 | 58.2 | 49.5 | ≤ 100 (ptat_startup) | pass |
 | ota, ftoi | ota_loop, phase margin, deg | 70.0 | 63.9 | 65.1 | 68.8 | ≥ 55 (ota_phase_margin) | pass |
 
-The follower's diode stack keeps exactly 100 mV at ss, 0 C and 1.98 V, so it has no margin
-left there.
+Every cascode then met the rule, but the whole loop lost its supply rejection (line 0.554 %/V
+and injection up to 0.26 % in the CI run of commit 4b930cd), so both changes were taken back
+and the design is as in the first table. The failure note on the cascodes of ptat_gen's diode
+stacks gives the figures of each change alone.
+
 
 ## The whole loop at the crossings
 
