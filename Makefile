@@ -9,6 +9,13 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
+# a sweep's figures go through tee, whose status must not hide a failed run
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+# simulations run at once by the sweeps below, which are too long for CI and are recorded in doc/
+JOBS ?= 4
+
 .PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
 
 all: netlist layout cosim
@@ -66,7 +73,7 @@ build/bench/kalvin_tick_unfiltered.spice: spice/kalvin_tick.spice
 CROSSING_BENCHES := ptat_start ota_loop ptat_gen_op ftoi_gain vco_tune clkgen_check rail_filter_check
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
 crossings: all
-	signoff sim char/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
+	signoff sim char/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 # Bench-only copy of the top level with ftoi's and the comparator's hold inputs tied low, so
 # that the follower gate and VOUT start from the rails (the start-up without its presets).
@@ -80,19 +87,15 @@ settle-no-presets: all build/bench/kalvin_tick_no_presets.spice
 
 # the whole loop at the same crossings
 crossings-loop: all
-	signoff sim char/crossings.toml loop --corner $(CROSSINGS) -j 2 --out build/crossings_loop | tee build/crossings_loop.log
+	signoff sim char/crossings.toml loop --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_loop | tee build/crossings_loop.log
 
 # ptat_gen and the whole loop under supply injection with the rail filter bypassed, at tt
 inject-unfiltered: netlist build/bench/kalvin_tick_unfiltered.spice
-	signoff sim char/inject.toml ptat_inject inject_unfiltered --corner tt -j 2 --out build/inject_unfiltered | tee build/inject_unfiltered.log
+	signoff sim char/inject.toml ptat_inject inject_unfiltered --corner tt -j $(JOBS) --out build/inject_unfiltered | tee build/inject_unfiltered.log
 
 signoff: all
 	signoff run signoff/ptat_core.toml
 	signoff run $(CONFIG)
-
-# Sweeps too long for CI; their results are recorded in doc/mismatch.md and doc/lockin.md.
-# JOBS is the number of simulations run at once.
-JOBS ?= 4
 
 mismatch: all
 	signoff sim char/mismatch.toml loop -j $(JOBS) --out build/mismatch

@@ -62,9 +62,9 @@ runs of that deck with the same kit models. The corner is tt unless another is n
      - settle bench at every corner with 10 us and 100 us ramps, printing the times at which
        VX, the follower gate and VOUT reach their final values. ``make settle-no-presets``
        (ss_cold, 10 us ramp, the hold inputs of ftoi and the comparator tied low in a
-       bench-only copy of the top level, on the circuit of commit 1b49874 with the extracted
+       bench-only copy of the top level, on the circuit of commit d1f1cf5 with the extracted
        core): fPTAT settles 475 us after VDD reaches 1.62 V, against 300 us, and VX, the
-       follower gate and VOUT reach their final values after 380 to 394 us, so the presets
+       follower gate and VOUT reach their final values after 382 to 394 us, so the presets
        are needed.
    * - DR-5
      - A 1 MHz synchroniser aliases fPTAT above fREF/2 during pull-in.

@@ -30,35 +30,50 @@ The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capaci
 
 ## Results
 
-Every figure in the table is from `signoff run` of `signoff/kalvin_tick.toml`, run by `.ci/run`
-in a fresh clone of this tree, on the schematic netlists, before ptat_core was drawn. ptat_core
-is now the one drawn block, and every bench of the loop simulates its extraction. The line and
-loop figures with the extracted core are in `doc/ptat_core_layout.md`, with the run that made
-them.
+The figures in the first table are from `signoff run` of `signoff/kalvin_tick.toml`, run by
+`.ci/run` in a fresh clone of commit d1f1cf5, on the schematic netlists with ptat_core extracted
+from its layout. In that run the inject bench ran out of its minutes at tt and ff_hot, because
+the machine was loaded by other runs (its minutes were raised afterwards), so the injection
+figures at tt and ff_hot come from `signoff sim signoff/kalvin_tick.toml inject` at each corner
+on the same circuit.
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 280.1 kHz | loop, tt |
-| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.15 uW | loop, tt |
+| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.4 kHz | loop, tt |
+| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.196 uW | loop, tt |
 | Counter against VCO edges (N = 64) | 0 counts | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock flag against the edges | 0 windows | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock raised by the end | 1 | 1 | cosim, tt, ss_cold, ff_hot |
-| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.011 %/V | line, tt (the row asks for the extracted core) |
-| Supply injection, 100 mV at 4.7 MHz | ≤ 0.15 % | 0.048 % tt, 0.141 % ss_cold, 0.076 % ff_hot | inject |
-| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 118 / 109 us tt, 129 / 80 us ss_cold, 103 / 95 us ff_hot | settle |
-| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 59 / 42 us tt, 64 / 50 us ss_cold, 41 / 23 us ff_hot | ptat_start |
+| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.113 %/V | line, tt, extracted core |
+| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.027 / 0.034 % tt, 0.056 / 0.089 % ss_cold, 0.117 / 0.126 % ff_hot | inject |
+| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 110 / 104 us tt, 121 / 103 us ss_cold, 99 / 91 us ff_hot | settle |
+| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 56 / 31 us tt, 61 / 47 us ss_cold, 39 / 20 us ff_hot | ptat_start |
 | OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
+| CS1:CS2 against 14:6, extracted | ≤ 1 % | 0.62 % tt, 0.54 % ss_cold, 0.70 % ff_hot | caps (signoff/ptat_core.toml) |
+| ptat_core DRC, LVS, extraction | clean, match | clean, match | signoff/ptat_core.toml |
 | Trimmed and untrimmed error, model agreement | | not built | model, agreement |
 | Counter bench, reset test, flow slack and violations | | not built | counter, flow |
 
-The same run prints more figures. At tt, VX − VREF is 0.10 mV, the charge-sharing step at X
-is 20.9 mV, and the voltage sampled on CS2 over VREF (the F-to-I gain) is 1.004. The core's
-VDS is 292 mV for M1 and 236 to 239 mV for M2 at both supplies, and η is 1.155 (1.163 at
-ss_cold, 1.147 at ff_hot). The settled fPTAT is 257.7 kHz at ss_cold (0 C) and 316.5 kHz at
-ff_hot (70 C). X, the follower gate and vout reach their final values 18 to 68 us after VDD
-reaches 1.62 V. The settle figure takes fPTAT over 8 periods, because the 4-period frequency
-carries a beat of about ±0.3 % between the fREF sampling and fPTAT. Every unmet row and every
-part not yet built is listed, with its reason, in `signoff/pending`, which CI prints.
+The injection figure is printed for two phases of the square wave, and the two differ by 0.007
+to 0.033 %, which is the figure's own resolution (the beat between fREF and fPTAT). The power
+row's 1.2 uW stretch is met by 4 nW. ptat_core passes DRC (KLayout and Magic), LVS and
+extraction, and its planted fault (one CS1 unit unwired) is caught by LVS.
+
+These sweeps ran outside CI, with their records in doc/:
+
+| Record | Figure | Run |
+|---|---|---|
+| Trimmed error of the whole loop with mismatch, static copies (doc/mismatch.md) | ±5.67 C at 3σ (+1.68 C mean at 0 C, −1.20 C at 70 C), against ±2.5 C | `make mismatch`, commit 9245dbf, schematic core |
+| Lock-in to fREF (doc/lockin.md) | locked to 300.00 kHz from 48.75 to 50 C, up to 0.71 C off | `make lockin`, commit 1b49874 (with bias diodes since taken back) |
+| Block benches at the crossings (doc/crossings.md) | every row met; three cascodes under the plan's 100 mV | `make crossings`, commit 85b7d1a |
+| Whole loop at the crossings (doc/crossings.md) | locks at all four, 252.0 to 318.5 kHz | `make crossings-loop`, commit d1f1cf5 |
+| Start-up with the presets disabled (doc/design_review.rst, DR-4) | settles after 475 us, against 300 us | `make settle-no-presets`, commit d1f1cf5 |
+| Rail filter drop, noise and area (doc/rail_filter.md) | 6.0 to 6.9 mV, 13 to 16 uV rms, 9,900 um² | see the record |
+
+The copies between IPTAT and the comparator are still static, which is what puts the trimmed
+error out of reach. A first cut of their rotation was built and taken out again (doc/rotation.md).
+Every unmet row and every part not yet built is listed, with its reason, in `signoff/pending`,
+which CI prints.
 
 ## Layout
 
@@ -100,10 +115,10 @@ and SIGNOFF OPEN means that everything that failed is on the pending list), ngsp
 and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Python 3 and GNU make, and the
 sky130A kit under `$PDK_ROOT`. `make picture` redraws `doc/ptat_core_layout.png` with KLayout.
 
-One whole-loop run of 600 us at ss_cold took 149 CPU seconds (a hand run of the loop deck on
-this machine, one thread, at a 20 ns time step; the decks now use 10 ns). The whole of `.ci/run`
-took 10.6 minutes of wall time and 72 CPU minutes on 8 cores (its run on the commit before this
-text), so it should finish in about 40 minutes on 2 cores.
+One whole-loop run of the loop deck (480 us) took about 3 CPU minutes at tt on this machine
+(one thread, 10 ns time step), and the inject bench, with its three transients, about 10 minutes
+at ss_cold. The whole of `.ci/run` of commit d1f1cf5 took about 20 minutes of wall time on 8
+cores, while other runs loaded the machine, and the inject bench sets its length.
 
 ## Layout of the tree
 

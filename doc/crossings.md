@@ -106,17 +106,17 @@ stacks gives the figures of each change alone.
 ## The whole loop at the crossings
 
 `make crossings-loop` runs the loop deck (benches/loop.sp) at the four crossings with the
-extracted core, from char/crossings.toml. Run on commit 26e3617 with
+extracted core, from char/crossings.toml. Run on commit d1f1cf5 with
 `signoff sim char/crossings.toml loop --corner ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh -j 3`.
 The loop locks at every crossing.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|
-| fPTAT, kHz | 257.35 | 315.07 | 253.17 | 320.41 |
-| power, uW | 1.38 | 1.17 | 0.87 | 1.96 |
-| VX − VREF, mV | −0.28 | 0.50 | −0.38 | 0.57 |
-| step at X, mV | 22.4 | 22.2 | 22.0 | 23.0 |
-| F-to-I gain | 1.0044 | 1.0055 | 1.0028 | 1.0078 |
+| fPTAT, kHz | 256.4 | 314.3 | 252.0 | 318.5 |
+| power, uW | 1.37 | 1.17 | 0.87 | 1.95 |
+| VX − VREF, mV | −0.27 | 0.50 | −0.39 | 0.57 |
+| step at X, mV | 22.4 | 22.3 | 22.0 | 23.0 |
+| F-to-I gain | 1.0048 | 1.0054 | 1.0029 | 1.0082 |
 
 The power and fPTAT rows of the specification are stated at tt only, so these figures are
 recorded and not judged.

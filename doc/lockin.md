@@ -11,7 +11,9 @@ span and compares every step with the fitted slope.
 
 Command `make lockin JOBS=4` on the circuit of commit 1b49874 (every current copy static, so
 this is not the case of an fREF-clocked ftoi rotation that the design review's DR-13 is
-about), 30 runs, none lost.
+about), 30 runs, none lost. That circuit had two wider bias diodes in ptat_gen (MB1 and MB5)
+that were taken back in commit d1f1cf5, so the table is not from the circuit as it now stands.
+A rerun on d1f1cf5 was started and stopped after six points to free the machine for CI.
 
 | Temperature (C) | fPTAT (kHz) | Temperature (C) | fPTAT (kHz) |
 |---|---|---|---|
