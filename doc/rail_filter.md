@@ -11,7 +11,8 @@ the start detector rectified supply ripple".
 ## Drop
 
 The inject bench prints the mean of VDD − vdd_core over its measurement window in the clean
-run, with the whole IP as the load (benches of commit 85b7d1a):
+run, with the whole IP as the load (benches of commit 85b7d1a, schematic netlists with the
+schematic core):
 
 | Corner | Drop | Run |
 |---|---|---|
