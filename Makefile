@@ -1,6 +1,6 @@
 # kalvin-tick build and checks
 
-CELLS := rail_filter ptat_core ptat_gen ota ftoi comparator vco clkgen
+CELLS := rail_filter ptat_core ptat_gen ota ftoi comparator vco clkgen clkgen_ptat rotator9 rotator5 toggle
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -18,7 +18,7 @@ JOBS ?= 4
 
 .PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
 
-all: netlist layout cosim
+all: netlist layout cosim build/bench/kalvin_tick_logic.spice
 
 netlist: $(NETLISTS)
 
@@ -63,11 +63,20 @@ build/tb/tick_counter_tb.vvp: rtl/tick_counter.sv tb/tick_counter_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
+# Bench copy of the top level for the long whole-loop benches (cosim, settle, line, inject):
+# the sequencer leaves give way to their logic views (spice/sequencer_logic.spice), which
+# benches/blocks/sequencers.sp holds to the transistor leaves at every corner. The loop
+# bench, which judges power and fPTAT, runs the top level itself.
+build/bench/kalvin_tick_logic.spice: spice/kalvin_tick.spice
+	@mkdir -p $(@D)
+	sed -e 's/ \(rotator9\|rotator5\|toggle\)$$/ \1_logic/' -e 's/^\(\.subckt\|\.ends\) kalvin_tick/&_logic/' $< > $@
+	@test $$(grep -c ' \(rotator9\|rotator5\|toggle\)_logic$$' $@) -eq 3 || { echo "not every sequencer became its logic view in $@"; exit 1; }
+
 # Bench-only copy of the top level with the rail filter bypassed, for finding where supply
 # injection rectifies. Every block then sits on VDD itself.
-build/bench/kalvin_tick_unfiltered.spice: spice/kalvin_tick.spice
+build/bench/kalvin_tick_unfiltered.spice: build/bench/kalvin_tick_logic.spice
 	@mkdir -p $(@D)
-	sed -e '/^xfilter /d' -e 's/vdd_core/VDD/g' -e 's/^\(\.subckt\|\.ends\) kalvin_tick/&_unfiltered/' $< > $@
+	sed -e '/^xfilter /d' -e 's/vdd_core/VDD/g' -e 's/^\(\.subckt\|\.ends\) kalvin_tick_logic/\1 kalvin_tick_unfiltered/' $< > $@
 
 # block benches at the crossings of process, supply, temperature and passives (doc/crossings.md)
 CROSSING_BENCHES := ptat_start ota_loop ptat_gen_op ftoi_gain vco_tune clkgen_check rail_filter_check
@@ -77,10 +86,10 @@ crossings: all
 
 # Bench-only copy of the top level with ftoi's and the comparator's hold inputs tied low, so
 # that the follower gate and VOUT start from the rails (the start-up without its presets).
-build/bench/kalvin_tick_no_presets.spice: spice/kalvin_tick.spice
+build/bench/kalvin_tick_no_presets.spice: build/bench/kalvin_tick_logic.spice
 	@mkdir -p $(@D)
-	sed -e '/^x\(ftoi\|cmp\) /s/ hold / VSS /' -e 's/^\(\.subckt\|\.ends\) kalvin_tick/&_no_presets/' $< > $@
-	@test $$(grep -c '^x.* hold ' $@) -eq 1 || { echo "hold is still wired in $@"; exit 1; }
+	sed -e '/^x\(ftoi\|cmp\) /s/ hold / VSS /' -e 's/^\(\.subckt\|\.ends\) kalvin_tick_logic/\1 kalvin_tick_no_presets/' $< > $@
+	@test $$(grep -c '^x.* hold\( \|$$\)' $@) -eq 1 || { echo "hold is still wired in $@"; exit 1; }
 
 settle-no-presets: all build/bench/kalvin_tick_no_presets.spice
 	signoff sim char/presets.toml settle_no_presets --corner ss_cold --out build/settle_no_presets | tee build/settle_no_presets.log

@@ -1,7 +1,9 @@
 * kalvin-tick whole circuit with tick_counter (N = 64) through d_cosim, from power-up
-.include spice/kalvin_tick.spice
+* the top level with the sequencers' logic views (Makefile, build/bench/kalvin_tick_logic.spice)
+.include build/bench/kalvin_tick_logic.spice
+.include spice/sequencer_logic.spice
 
-xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
+xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 
 * supply, 10 us ramp; rst_n is released when VDD reaches 1.62 V
 vsupply vdd_src 0 pwl(0 0 10u {vdd})

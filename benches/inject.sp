@@ -1,9 +1,11 @@
 * kalvin-tick supply injection: mean fPTAT with and without a 100 mV, 4.7 MHz square wave on VDD through 50 ohm
-.include spice/kalvin_tick.spice
+* the top level with the sequencers' logic views (Makefile, build/bench/kalvin_tick_logic.spice)
+.include build/bench/kalvin_tick_logic.spice
+.include spice/sequencer_logic.spice
 .param injection=0
 .param phase=0
 
-xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
+xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 
 * supply with a 10 us ramp; the square wave (1 ns edges) joins at 300 us + phase through 50 ohm
 vsupply vdd_src 0 pwl(0 0 10u {vdd})

@@ -1,7 +1,9 @@
 * kalvin-tick line sensitivity: fPTAT at 1.62 V and at 1.98 V in one run, 27 C
-.include spice/kalvin_tick.spice
+* the top level with the sequencers' logic views (Makefile, build/bench/kalvin_tick_logic.spice)
+.include build/bench/kalvin_tick_logic.spice
+.include spice/sequencer_logic.spice
 
-xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
+xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 
 * 10 us ramp to 1.62 V, then a 20 us ramp to 1.98 V at 520 us; each level settles for 380 us
 vsupply vdd_src 0 pwl(0 0 10u 1.62 520u 1.62 540u 1.98)

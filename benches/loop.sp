@@ -1,7 +1,9 @@
 * kalvin-tick whole loop at the corner's supply and temperature: fPTAT, power, F-to-I figures
-.include spice/kalvin_tick.spice
+* the top level with the sequencers' logic views (Makefile, build/bench/kalvin_tick_logic.spice)
+.include build/bench/kalvin_tick_logic.spice
+.include spice/sequencer_logic.spice
 
-xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
+xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 
 * supply, 10 us ramp
 vsupply vdd_src 0 pwl(0 0 10u {vdd})

@@ -20,7 +20,21 @@ vhold hold 0 0
 
 * blocks, loop broken at the OTA's inverting input
 xota vdda 0 vref inn gate_f vbp vbpc ota
-xftoi vdda 0 phi1f phi2f vref vbp vbpc hold gate_f x cs2 iout_cmp ftoi
+xftoi vdda 0 phi1f phi2f vref vbp vbpc hold gate_f x cs2 iout_cmp
++ sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5 ftoi
+
+* copy rotation held in its first state (unit 1 on the copy), as start leaves it
+vsel1 sel1 0 {vdd}
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vselb1 selb1 0 0
+vselb2 selb2 0 {vdd}
+vselb3 selb3 0 {vdd}
+vselb4 selb4 0 {vdd}
+vselb5 selb5 0 {vdd}
+
 lbreak x inn 1e9
 cbreak inn drive 1
 vdrive drive 0 dc 0 ac 1

@@ -1,7 +1,9 @@
 * kalvin-tick settling from power-up: VDD ramp of {ramp_us} us, fPTAT and the slow nodes
-.include spice/kalvin_tick.spice
+* the top level with the sequencers' logic views (Makefile, build/bench/kalvin_tick_logic.spice)
+.include build/bench/kalvin_tick_logic.spice
+.include spice/sequencer_logic.spice
 
-xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick
+xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 
 * supply ramp
 vsupply vdd_src 0 pwl(0 0 {ramp_us * 1u} {vdd})

@@ -8,22 +8,36 @@ xfilter VDD VSS vdd_core rail_filter
 
 * reference clock and PTAT generator
 xclkref vdd_core VSS FREF phi1r phi2r clkgen
-xgen vdd_core VSS phi1r phi2r gate d1 d2 s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen
+xgen vdd_core VSS phi1r phi2r gate d1 d2 s2 cs1 vbp vbpc vbn iptat_cmp start hold
++ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 ptat_gen
 xcore VSS gate d1 d2 s2 cs1 cs2 ptat_core
 
 * frequency-to-current converter
 xota vdd_core VSS VREF x gate_f vbp vbpc ota
-xftoi vdd_core VSS phi1f phi2f VREF vbp vbpc hold gate_f x cs2 vout ftoi
+xftoi vdd_core VSS phi1f phi2f VREF vbp vbpc hold gate_f x cs2 vout
++ fq1 fq2 fq3 fq4 fq5 fqb1 fqb2 fqb3 fqb4 fqb5 ftoi
 
 * comparator, VCO and the fPTAT clock generator
-xcmp vdd_core VSS iptat_cmp vout hold comparator
+xcmp vdd_core VSS iptat_cmp vout hold tq tqb comparator
 xvco vdd_core VSS vout vbn FPTAT vco
-xclkptat vdd_core VSS FPTAT phi1f phi2f clkgen
+xclkptat vdd_core VSS FPTAT phi1f phi2f clkgen_ptat
+
+* Rotation of the current copies (doc/rotation.md). The sequencers run from VDD, ahead
+* of the filter, so that their edges do not dip vdd_core, and start holds them in their
+* first state. They are clocked by the non-overlapping phases of the clock generators:
+* the nine ptat_gen units step and the comparator halves swap once per fREF cycle, and
+* the five ftoi units step once per fPTAT cycle, so that every ftoi state sees the same
+* ripple at X.
+xrotref VDD VSS phi1r phi2r start
++ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rotator9
+xtoggle VDD VSS phi1r phi2r start tq tqb toggle
+xrotptat VDD VSS phi1f phi2f start fq1 fq2 fq3 fq4 fq5 fqb1 fqb2 fqb3 fqb4 fqb5 rotator5
 
 * wire load, local nets (5 fF); the core's own nets take their wiring from its extraction
 cw_gate_f gate_f VSS 5f
 cw_x x VSS 5f
-cw_start start VSS 5f
 
 * wire load, nets between blocks (20 fF)
 cw_phi1r phi1r VSS 20f
@@ -40,5 +54,39 @@ cw_vout vout VSS 20f
 cw_vref VREF VSS 20f
 cw_fref FREF VSS 20f
 cw_fptat FPTAT VSS 20f
+cw_start start VSS 20f
+
+* wire load, select lines of the rotation (10 fF: the sequencers sit beside the unit
+* arrays, about 100 um of metal 1 each)
+cw_rq1 rq1 VSS 10f
+cw_rq2 rq2 VSS 10f
+cw_rq3 rq3 VSS 10f
+cw_rq4 rq4 VSS 10f
+cw_rq5 rq5 VSS 10f
+cw_rq6 rq6 VSS 10f
+cw_rq7 rq7 VSS 10f
+cw_rq8 rq8 VSS 10f
+cw_rq9 rq9 VSS 10f
+cw_rqb1 rqb1 VSS 10f
+cw_rqb2 rqb2 VSS 10f
+cw_rqb3 rqb3 VSS 10f
+cw_rqb4 rqb4 VSS 10f
+cw_rqb5 rqb5 VSS 10f
+cw_rqb6 rqb6 VSS 10f
+cw_rqb7 rqb7 VSS 10f
+cw_rqb8 rqb8 VSS 10f
+cw_rqb9 rqb9 VSS 10f
+cw_fq1 fq1 VSS 10f
+cw_fq2 fq2 VSS 10f
+cw_fq3 fq3 VSS 10f
+cw_fq4 fq4 VSS 10f
+cw_fq5 fq5 VSS 10f
+cw_fqb1 fqb1 VSS 10f
+cw_fqb2 fqb2 VSS 10f
+cw_fqb3 fqb3 VSS 10f
+cw_fqb4 fqb4 VSS 10f
+cw_fqb5 fqb5 VSS 10f
+cw_tq tq VSS 10f
+cw_tqb tqb VSS 10f
 
 .ends kalvin_tick

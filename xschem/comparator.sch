@@ -10,13 +10,13 @@ C {ipin.sym} -300 80 0 0 {name=p3 lab=iptat_cmp}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vout}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=hold}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MND1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=da}
 C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=iptat_cmp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {mirror unit, IU/2 each} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MND2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=da}
 C {lab_pin.sym} 280 0 2 0 {name=l6 sig_type=std_logic lab=iptat_cmp}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
@@ -28,13 +28,13 @@ C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {W/L 64x unit, units get 0.13 V VDS} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNO1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=om}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=db}
 C {lab_pin.sym} 880 0 2 0 {name=l14 sig_type=std_logic lab=iptat_cmp}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {mirror unit, IU/2} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNO2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1180 0 2 0 {name=l18 sig_type=std_logic lab=iptat_cmp}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
@@ -81,3 +81,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=CV3 model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 0 450 0 0 {name=l45 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 510 0 0 {name=l46 sig_type=std_logic lab=VDD}
 T {CV unit} 40 520 0 0 0.2 0.2 {}
+T {swap: half a (MND1, MND2) and half b (MNO1, MNO2) trade diode and output on every fREF cycle} 0 640 0 0 0.3 0.3 {}
+T {t low} -40 720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MSWA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 800 0 0 {name=lr1 sig_type=std_logic lab=VSS}
+T {minimum size; dm and om sit within mV, so on and off charge cancel} 40 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 830 0 0 {name=lr2 sig_type=std_logic lab=da}
+C {lab_pin.sym} 20 770 0 0 {name=lr3 sig_type=std_logic lab=dm}
+C {lab_pin.sym} -20 800 2 0 {name=lr4 sig_type=std_logic lab=tb}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MSWB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 800 0 0 {name=lr5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 830 0 0 {name=lr6 sig_type=std_logic lab=db}
+C {lab_pin.sym} 320 770 0 0 {name=lr7 sig_type=std_logic lab=om}
+C {lab_pin.sym} 280 800 2 0 {name=lr8 sig_type=std_logic lab=tb}
+T {t high} -40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1020 0 0 {name=MSWC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 0 {name=lr9 sig_type=std_logic lab=VSS}
+T {minimum size; dm and om sit within mV, so on and off charge cancel} 40 1000 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1050 0 0 {name=lr10 sig_type=std_logic lab=da}
+C {lab_pin.sym} 20 990 0 0 {name=lr11 sig_type=std_logic lab=om}
+C {lab_pin.sym} -20 1020 2 0 {name=lr12 sig_type=std_logic lab=t}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1020 0 0 {name=MSWD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1020 0 0 {name=lr13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1050 0 0 {name=lr14 sig_type=std_logic lab=db}
+C {lab_pin.sym} 320 990 0 0 {name=lr15 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 280 1020 2 0 {name=lr16 sig_type=std_logic lab=t}
+C {ipin.sym} -300 200 0 0 {name=pr1 lab=t}
+C {ipin.sym} -300 240 0 0 {name=pr2 lab=tb}

@@ -67,7 +67,7 @@ T {Mf unit, as MF1} 2840 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MM1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l34 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 -170 0 0 {name=l35 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 20 -170 0 0 {name=l35 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 20 -200 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {PU unit, IOUT/4} 40 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MMC1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -79,7 +79,7 @@ T {PC unit, diode at drain} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MM2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l42 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 420 -170 0 0 {name=l43 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 420 -170 0 0 {name=l43 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 420 -200 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {PU unit, IOUT/4} 440 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MMC2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -91,7 +91,7 @@ T {PC unit, diode at drain} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MM3 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l50 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 820 -170 0 0 {name=l51 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 820 -170 0 0 {name=l51 sig_type=std_logic lab=v3}
 C {lab_pin.sym} 820 -200 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {PU unit, IOUT/4} 840 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MMC3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -103,7 +103,7 @@ T {PC unit, diode at drain} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MM4 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=l58 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1220 -170 0 0 {name=l59 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 1220 -170 0 0 {name=l59 sig_type=std_logic lab=v4}
 C {lab_pin.sym} 1220 -200 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {PU unit, IOUT/4} 1240 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MMC4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -115,7 +115,7 @@ T {PC unit, diode at drain} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MO L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -200 0 0 {name=l66 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1820 -170 0 0 {name=l67 sig_type=std_logic lab=om}
+C {lab_pin.sym} 1820 -170 0 0 {name=l67 sig_type=std_logic lab=v5}
 C {lab_pin.sym} 1820 -200 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {PU unit, IOUT/4 copy} 1840 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MOC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -262,3 +262,68 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6800 200 0 0 {name=CBP3 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 6800 170 0 0 {name=l155 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 6800 230 0 0 {name=l156 sig_type=std_logic lab=VDD}
 T {mirror gate bypass, 0.2 pF} 6820 180 0 0 0.2 0.2 {}
+T {rotation: each PU unit is the IOUT/4 copy for one fPTAT period in five} 3600 -400 0 0 0.3 0.3 {}
+T {to the diode (pm), on while sel is low} 3560 -280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=MSD1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -200 0 0 {name=lr1 sig_type=std_logic lab=VDD}
+T {minimum size, 0.3 mV at IU; pm and om sit within mV} 3640 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 -230 0 0 {name=lr2 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 3620 -170 0 0 {name=lr3 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 3580 -200 2 0 {name=lr4 sig_type=std_logic lab=sel1}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -200 0 0 {name=MSD2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 -200 0 0 {name=lr5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3920 -230 0 0 {name=lr6 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 3920 -170 0 0 {name=lr7 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 3880 -200 2 0 {name=lr8 sig_type=std_logic lab=sel2}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -200 0 0 {name=MSD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -200 0 0 {name=lr9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4220 -230 0 0 {name=lr10 sig_type=std_logic lab=v3}
+C {lab_pin.sym} 4220 -170 0 0 {name=lr11 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 4180 -200 2 0 {name=lr12 sig_type=std_logic lab=sel3}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -200 0 0 {name=MSD4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4520 -200 0 0 {name=lr13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4520 -230 0 0 {name=lr14 sig_type=std_logic lab=v4}
+C {lab_pin.sym} 4520 -170 0 0 {name=lr15 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 4480 -200 2 0 {name=lr16 sig_type=std_logic lab=sel4}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -200 0 0 {name=MSD5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -200 0 0 {name=lr17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 -230 0 0 {name=lr18 sig_type=std_logic lab=v5}
+C {lab_pin.sym} 4820 -170 0 0 {name=lr19 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 4780 -200 2 0 {name=lr20 sig_type=std_logic lab=sel5}
+T {to the copy (om), on while selb is low} 3560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 20 0 0 {name=MSO1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 20 0 0 {name=lr21 sig_type=std_logic lab=VDD}
+T {minimum size, 0.3 mV at IU; pm and om sit within mV} 3640 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 -10 0 0 {name=lr22 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 3620 50 0 0 {name=lr23 sig_type=std_logic lab=om}
+C {lab_pin.sym} 3580 20 2 0 {name=lr24 sig_type=std_logic lab=selb1}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 20 0 0 {name=MSO2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 20 0 0 {name=lr25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3920 -10 0 0 {name=lr26 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 3920 50 0 0 {name=lr27 sig_type=std_logic lab=om}
+C {lab_pin.sym} 3880 20 2 0 {name=lr28 sig_type=std_logic lab=selb2}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 20 0 0 {name=MSO3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 20 0 0 {name=lr29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4220 -10 0 0 {name=lr30 sig_type=std_logic lab=v3}
+C {lab_pin.sym} 4220 50 0 0 {name=lr31 sig_type=std_logic lab=om}
+C {lab_pin.sym} 4180 20 2 0 {name=lr32 sig_type=std_logic lab=selb3}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 20 0 0 {name=MSO4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4520 20 0 0 {name=lr33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4520 -10 0 0 {name=lr34 sig_type=std_logic lab=v4}
+C {lab_pin.sym} 4520 50 0 0 {name=lr35 sig_type=std_logic lab=om}
+C {lab_pin.sym} 4480 20 2 0 {name=lr36 sig_type=std_logic lab=selb4}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 20 0 0 {name=MSO5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 20 0 0 {name=lr37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 -10 0 0 {name=lr38 sig_type=std_logic lab=v5}
+C {lab_pin.sym} 4820 50 0 0 {name=lr39 sig_type=std_logic lab=om}
+C {lab_pin.sym} 4780 20 2 0 {name=lr40 sig_type=std_logic lab=selb5}
+C {ipin.sym} -800 -520 0 0 {name=pr1 lab=sel1}
+C {ipin.sym} -800 -480 0 0 {name=pr2 lab=sel2}
+C {ipin.sym} -800 -440 0 0 {name=pr3 lab=sel3}
+C {ipin.sym} -800 -400 0 0 {name=pr4 lab=sel4}
+C {ipin.sym} -800 -360 0 0 {name=pr5 lab=sel5}
+C {ipin.sym} -800 -320 0 0 {name=pr6 lab=selb1}
+C {ipin.sym} -800 -280 0 0 {name=pr7 lab=selb2}
+C {ipin.sym} -800 -240 0 0 {name=pr8 lab=selb3}
+C {ipin.sym} -800 -200 0 0 {name=pr9 lab=selb4}
+C {ipin.sym} -800 -160 0 0 {name=pr10 lab=selb5}

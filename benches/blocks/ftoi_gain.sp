@@ -1,4 +1,5 @@
 ftoi gain: ota and ftoi clocked at the corner's fPTAT
+.include spice/sequencer_logic.spice
 
 * supplies and reference
 vdd vdda 0 {vdd}
@@ -22,7 +23,26 @@ vhold hold 0 0
 
 * blocks
 xota vdda 0 vref x gate_f vbp vbpc ota
-xftoi vdda 0 phi1f phi2f vref vbp vbpc hold gate_f x cs2 iout_cmp ftoi
+xftoi vdda 0 phi1f phi2f vref vbp vbpc hold gate_f x cs2 iout_cmp
++ sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5 ftoi
+
+* copy rotation on the bench clock, one state a period: rotator5's logic view, as in the
+* whole-loop benches, with its select lines' load
+vstart start 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0)
+xrot vddb 0 phi1f phi2f start sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5
++ rotator5_logic
+cs_sel1 sel1 0 10f
+cs_sel2 sel2 0 10f
+cs_sel3 sel3 0 10f
+cs_sel4 sel4 0 10f
+cs_sel5 sel5 0 10f
+cs_selb1 selb1 0 10f
+cs_selb2 selb2 0 10f
+cs_selb3 selb3 0 10f
+cs_selb4 selb4 0 10f
+cs_selb5 selb5 0 10f
+
+
 
 * CS2 stand-in, seven unit capacitors as in ptat_core
 xcs1 cs2 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1

@@ -1,5 +1,6 @@
 * kalvin-tick supply injection with the rail filter bypassed (bench-only copy of the top level)
 .include build/bench/kalvin_tick_unfiltered.spice
+.include spice/sequencer_logic.spice
 .param injection=0
 
 xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_unfiltered

@@ -1,4 +1,5 @@
 * ptat_gen and ptat_core operating point after power-up
+.include spice/sequencer_logic.spice
 
 * supplies
 Vdd VDD 0 PWL(0 0 2u {vdd})
@@ -13,7 +14,34 @@ Rphi1 phi1s phi1r 1k
 Rphi2 phi2s phi2r 1k
 
 * device under test, core branch currents through Vm1 and Vm2
-Xgen VDD 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen
+Xgen VDD 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold
++ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 ptat_gen
+
+* rotation of the mirror units, one state a switch cycle: rotator9's logic view, as in
+* the whole-loop benches, with its select lines' load
+Xrot VDD 0 phi1r phi2r start
++ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rotator9_logic
+cs_rq1 rq1 0 10f
+cs_rq2 rq2 0 10f
+cs_rq3 rq3 0 10f
+cs_rq4 rq4 0 10f
+cs_rq5 rq5 0 10f
+cs_rq6 rq6 0 10f
+cs_rq7 rq7 0 10f
+cs_rq8 rq8 0 10f
+cs_rq9 rq9 0 10f
+cs_rqb1 rqb1 0 10f
+cs_rqb2 rqb2 0 10f
+cs_rqb3 rqb3 0 10f
+cs_rqb4 rqb4 0 10f
+cs_rqb5 rqb5 0 10f
+cs_rqb6 rqb6 0 10f
+cs_rqb7 rqb7 0 10f
+cs_rqb8 rqb8 0 10f
+cs_rqb9 rqb9 0 10f
+
 Xcore 0 gate d1 d2 s2 cs1 cs2 ptat_core
 Vm1 d1g d1 0
 Vm2 d2g d2 0

@@ -1,4 +1,5 @@
 ptat_gen under supply injection: a clean and an injected copy with no rail filter
+.include spice/sequencer_logic.spice
 
 * Three copies of the reference clock generator, ptat_gen and ptat_core, loaded as in
 * ptat_start. The 100 mV, 4.7 MHz square wave joins through 50 ohm at 60 us on the supply
@@ -21,7 +22,31 @@ rfb fb_src fb 1k
 
 .subckt gen_under_test vdd vddk fref s2 gate vbp vbpc vbn iptat_cmp im1 im2
 xclk vddk 0 fref phi1r phi2r clkgen
-xgen vdd 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold ptat_gen
+xgen vdd 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold
++ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 ptat_gen
+* rotation of the mirror units on the copy's own phases (rotator9's logic view)
+xrot vdd 0 phi1r phi2r start
++ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rotator9_logic
+cs_rq1 rq1 0 10f
+cs_rq2 rq2 0 10f
+cs_rq3 rq3 0 10f
+cs_rq4 rq4 0 10f
+cs_rq5 rq5 0 10f
+cs_rq6 rq6 0 10f
+cs_rq7 rq7 0 10f
+cs_rq8 rq8 0 10f
+cs_rq9 rq9 0 10f
+cs_rqb1 rqb1 0 10f
+cs_rqb2 rqb2 0 10f
+cs_rqb3 rqb3 0 10f
+cs_rqb4 rqb4 0 10f
+cs_rqb5 rqb5 0 10f
+cs_rqb6 rqb6 0 10f
+cs_rqb7 rqb7 0 10f
+cs_rqb8 rqb8 0 10f
+cs_rqb9 rqb9 0 10f
 xcore 0 gate d1 d2 s2 cs1 cs2 ptat_core
 vm1 d1g d1 0
 vm2 d2g d2 0

@@ -1,5 +1,6 @@
 * kalvin-tick settling from power-up with the hold presets disabled (bench-only copy of the top level)
 .include build/bench/kalvin_tick_no_presets.spice
+.include spice/sequencer_logic.spice
 
 xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_no_presets
 

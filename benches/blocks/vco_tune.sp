@@ -38,16 +38,18 @@ ck2i k2i 0 20f
 biu vddp icmp i = 22.5n*(temper+273.15)/300.15
 cw_icmp icmp 0 20f
 vhold hold 0 0
-xc vddp 0 icmp voutp hold comparator
+* comparator halves held in their first state
+xc vddp 0 icmp voutp hold 0 vddp comparator
 cw_voutp voutp 0 20f
 xvp vddp 0 voutp vbn fptatp vco
 clp fptatp 0 25f
 
 * comparator in normal operation with vout held at the vco's lock voltage, for its headroom
+* (halves in their first state)
 biun vddb icmpn i = 22.5n*(temper+273.15)/300.15
 cw_icmpn icmpn 0 20f
 vholdn holdn 0 0
-xcn vddb 0 icmpn voutn holdn comparator
+xcn vddb 0 icmpn voutn holdn 0 vddb comparator
 vvn vddb voutn 0.85
 
 * one wavefront in each ring

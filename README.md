@@ -124,7 +124,7 @@ cores, while other runs loaded the machine, and the inject bench sets its length
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen |
+| `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen, and the sequencers rotator9, rotator5 and toggle with their symbols |
 | `spice/kalvin_tick.spice` | top level: the leaves, their wiring and its estimated load |
 | `layout/` | Magic script that draws ptat_core, and the KLayout script for its picture |
 | `rtl/tick_counter.sv` | frequency counter |
@@ -135,7 +135,7 @@ cores, while other runs loaded the machine, and the inject bench sets its length
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `char/` | characterisation configurations run by make targets, outside CI |
-| `doc/` | design review, the core's layout note, corner crossings, rail filter, and a note on each design failure met so far (`doc/failures/`) |
+| `doc/` | design review, the rotation of the current copies (`doc/rotation.md`), the core's layout note, corner crossings, rail filter, and a note on each design failure met so far (`doc/failures/`) |
 
 ## Counter and trim
 
