@@ -26,13 +26,14 @@ xclkptat vdd_core VSS FPTAT phi1f phi2f clkgen_ptat
 * Rotation of the current copies (doc/rotation.md). The sequencers run from VDD, ahead
 * of the filter, so that their edges do not dip vdd_core, and start holds them in their
 * first state. They are clocked by the non-overlapping phases of the clock generators:
-* the nine ptat_gen units step and the comparator halves swap once per fREF cycle, and
-* the five ftoi units step once per fPTAT cycle, so that every ftoi state sees the same
-* ripple at X.
+* the nine ptat_gen units step once per fREF cycle, and the five ftoi units step and the
+* comparator halves swap once per fPTAT cycle, so that their ripple is synchronous with
+* fPTAT: every ftoi state sees the same ripple at X, and the comparator's swap does not
+* pull fPTAT to fREF/4 as it did on fREF (doc/failures/toggle_fref-lock.md).
 xrotref VDD VSS phi1r phi2r start
 + rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
 + rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rotator9
-xtoggle VDD VSS phi1r phi2r start tq tqb toggle
+xtoggle VDD VSS phi1f phi2f start tq tqb toggle
 xrotptat VDD VSS phi1f phi2f start fq1 fq2 fq3 fq4 fq5 fqb1 fqb2 fqb3 fqb4 fqb5 rotator5
 
 * wire load, local nets (5 fF); the core's own nets take their wiring from its extraction

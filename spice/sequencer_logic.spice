@@ -153,8 +153,8 @@ aout [r1 rb1]
 + [l_q l_qb] seq_out
 b_q q VSS v = v(VDD, VSS) * v(l_q)
 b_qb qb VSS v = v(VDD, VSS) * v(l_qb)
-* supply current: the leaf's energy per clock cycle at tt (benches/blocks/sequencers.sp),
-* drawn from VDD as 27f charged to the rail at each rising edge of ph2
+* supply current: the leaf's energy per clock cycle at tt (benches/blocks/sequencers.sp,
+* where it ran on fREF at first), drawn from VDD as 27f charged to the rail at each rising edge of ph2
 ackp [ck] [l_ck] seq_out
 bpwr VDD VSS i = 27f * v(VDD, VSS) * max(ddt(v(l_ck)), 0)
 .ends toggle_logic

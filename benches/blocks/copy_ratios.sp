@@ -17,8 +17,8 @@ vfp fp_src 0 pulse(0 {vdd} 1u 5n 5n 1.7u 3.5u)
 rfp fp_src fptat 1k
 xclkptat vdd 0 fptat phi1f phi2f clkgen_ptat
 
-* rotation held in its first state until 30 us, then running
-vstart rstart 0 pwl(0 {vdd} 30u {vdd} 30.01u 0)
+* rotation held in its first state until 60 us, then running
+vstart rstart 0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
 
 * blocks as wired in kalvin_tick, with ammeters on the core branches and the copy
 xgen vdd 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_gen start hold
@@ -38,7 +38,7 @@ xcmp vdd 0 iptat_cmp vout hold t tb comparator
 xrotref vdd 0 phi1r phi2r rstart
 + rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
 + rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rotator9_logic
-xtoggle vdd 0 phi1r phi2r rstart t tb toggle_logic
+xtoggle vdd 0 phi1f phi2f rstart t tb toggle_logic
 xrotptat vdd 0 phi1f phi2f rstart sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5
 + rotator5_logic
 
@@ -123,15 +123,16 @@ let vh = v(probe_v)
 let pw = per/2 - 5n
 alter @vfp[pulse] = [ 0 $&vh 1u 5n 5n $&pw $&per ]
 
-* Windows: 18 us (two rotations of nine, nine toggles of two) for the fREF ratios, five
-* fPTAT periods (one rotation) for the ftoi copy. Held from 12 us, rotating from 36 us.
+* Windows: 18 us (two rotations of nine) for the fREF ratios (core, IPTAT/4 copy), ten
+* fPTAT periods (two rotations of five, five swaps of two) for the ftoi copy and the
+* comparator. Held from 12 us, rotating from 66 us.
 let ts1 = 12u
 let ts2 = 30u
-let tf2 = 12u + 5*per
-let tr1 = 36u
-let tr2 = 54u
-let tg2 = 36u + 5*per
-let tstop = 55u
+let tf2 = 12u + 10*per
+let tr1 = 66u
+let tr2 = 84u
+let tg2 = 66u + 10*per
+let tstop = tg2 + 1u
 set ts1v = $&ts1
 set ts2v = $&ts2
 set tf2v = $&tf2
@@ -149,24 +150,28 @@ let m1_s = 0
 let m2_s = 0
 let mc_s = 0
 let mo_s = 0
+let mk_s = 0
 let fc_s = 0
 let fv_s = 0
 let m1_r = 0
 let m2_r = 0
 let mc_r = 0
 let mo_r = 0
+let mk_r = 0
 let fc_r = 0
 let fv_r = 0
 meas tran m1_s avg i(vm1) from=$ts1v to=$ts2v
 meas tran m2_s avg i(vm2) from=$ts1v to=$ts2v
 meas tran mc_s avg i(vmc) from=$ts1v to=$ts2v
-meas tran mo_s avg isink from=$ts1v to=$ts2v
+meas tran mo_s avg isink from=$ts1v to=$tf2v
+meas tran mk_s avg i(vmc) from=$ts1v to=$tf2v
 meas tran fc_s avg i(vicopy) from=$ts1v to=$tf2v
 meas tran fv_s avg isupply from=$ts1v to=$tf2v
 meas tran m1_r avg i(vm1) from=$tr1v to=$tr2v
 meas tran m2_r avg i(vm2) from=$tr1v to=$tr2v
 meas tran mc_r avg i(vmc) from=$tr1v to=$tr2v
-meas tran mo_r avg isink from=$tr1v to=$tr2v
+meas tran mo_r avg isink from=$tr1v to=$tg2v
+meas tran mk_r avg i(vmc) from=$tr1v to=$tg2v
 meas tran fc_r avg i(vicopy) from=$tr1v to=$tg2v
 meas tran fv_r avg isupply from=$tr1v to=$tg2v
 
@@ -174,16 +179,16 @@ meas tran fv_r avg isupply from=$tr1v to=$tg2v
 * unit mean, the comparator's output over its input, the IOUT/4 copy over the diode unit mean
 let core_static_pct = (m1_s/m2_s - 1)*100
 let iptat_copy_static_pct = (4*mc_s/m2_s - 1)*100
-let comparator_static_pct = (mo_s/mc_s - 1)*100
+let comparator_static_pct = (mo_s/mk_s - 1)*100
 let iout_copy_static_pct = (4*fc_s/(fv_s - fc_s) - 1)*100
 let core_rotated_pct = (m1_r/m2_r - 1)*100
 let iptat_copy_rotated_pct = (4*mc_r/m2_r - 1)*100
-let comparator_rotated_pct = (mo_r/mc_r - 1)*100
+let comparator_rotated_pct = (mo_r/mk_r - 1)*100
 let iout_copy_rotated_pct = (4*fc_r/(fv_r - fc_r) - 1)*100
 let iptat_na = m1_r*1e9
 let iout_na = (fv_r - fc_r)*1e9
 let tend = time[length(time)-1]
-if tend < $tr2v
+if tend < $tg2v
   let core_static_pct = 999
   let core_rotated_pct = 999
 end

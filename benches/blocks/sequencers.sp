@@ -1,16 +1,18 @@
 * sequencers of the copy rotation: the transistor leaves against their logic views
 *
-* rotator9 and the toggle run on fREF through clkgen, rotator5 on a bench clock at the
+* rotator9 runs on fREF through clkgen, rotator5 and the toggle on a bench clock at the
 * expected fPTAT through clkgen_ptat, as in kalvin_tick. Each output carries its select
 * line (10 fF) and the switch gates that it drives (3 fF). The logic views
-* (spice/sequencer_logic.spice) take the same phases and start. The bench runs with a 1 ns
-* largest step and Gear integration: at the 10 ns step of the whole-loop decks ngspice
-* computes wrong states in these latches, and with the trapezoidal rule it still misses a
-* toggle now and then at 1 ns (doc/failures/rotator_coarse-step.md), which is why the
-* whole-loop decks run the logic views. The bench counts the time in which any transistor
-* output differs from its logic view by more than half the rail, sampled away from the
-* edges: while start holds the first state, and for 30 fREF cycles and 12 fPTAT cycles
-* after start falls. It also prints each leaf's power.
+* (spice/sequencer_logic.spice) take the same phases and start.
+*
+* The bench runs with a 0.2 ns largest step and Gear integration. At the 10 ns step of the
+* whole-loop decks ngspice computes wrong states in these latches, and at 1 ns it still did
+* now and then, with the trapezoidal rule at tt and ff_hot and with Gear at ff_hot
+* (doc/failures/rotator_coarse-step.md), which is why the whole-loop decks run the logic
+* views. The bench counts the time in which any transistor output differs from its logic
+* view by more than half the rail, sampled away from the edges: while start holds the
+* first state, and for 30 fREF cycles and 12 fPTAT cycles after start falls. It also prints
+* each leaf's power.
 
 .include spice/sequencer_logic.spice
 .option method=gear
@@ -37,13 +39,13 @@ vstart start 0 pwl(0 0 3.25u 0 3.255u {vdd} 13.25u {vdd} 13.255u 0)
 xr9 vdd_r9 0 phi1r phi2r start t1 t2 t3 t4 t5 t6 t7 t8 t9 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9
 + rotator9
 xr5 vdd_r5 0 phi1f phi2f start f1 f2 f3 f4 f5 fb1 fb2 fb3 fb4 fb5 rotator5
-xtg vdd_tg 0 phi1r phi2r start tq tqb toggle
+xtg vdd_tg 0 phi1f phi2f start tq tqb toggle
 
 * logic views
 xl9 vdd 0 phi1r phi2r start l1 l2 l3 l4 l5 l6 l7 l8 l9 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9
 + rotator9_logic
 xl5 vdd 0 phi1f phi2f start m1 m2 m3 m4 m5 mb1 mb2 mb3 mb4 mb5 rotator5_logic
-xlt vdd 0 phi1r phi2r start lq lqb toggle_logic
+xlt vdd 0 phi1f phi2f start lq lqb toggle_logic
 
 * line and switch-gate loads of the transistor outputs
 c_t1 t1 0 13f
@@ -77,8 +79,8 @@ c_fb5 fb5 0 13f
 c_tq tq 0 13f
 c_tqb tqb 0 13f
 
-* Sampling windows, from one fREF cycle after start rises (rotator9, toggle) and from two
-* fPTAT cycles after it (rotator5), when both views hold the first state. fREF outputs move just after the falling edge of fREF (at k us), so
+* Sampling windows, from one fREF cycle after start rises (rotator9) and from two fPTAT
+* cycles after it (rotator5, toggle), when both views hold the first state. fREF outputs move just after the falling edge of fREF (at k us), so
 * 0.6 to 0.9 us after each k is clear of them; fPTAT outputs move after its falling edge,
 * so 0.2 to 0.45 of a period after each rising edge is clear (period set in .control)
 vwr wr 0 pulse(0 1 0.6u 1n 1n 0.3u 1u)
@@ -93,11 +95,12 @@ bdiff_r diff_r 0 v = (abs(v(t1)-v(l1)) > {vdd/2}) + (abs(v(t2)-v(l2)) > {vdd/2})
 + + (abs(v(t9)-v(l9)) > {vdd/2}) + (abs(v(tb1)-v(lb1)) > {vdd/2}) + (abs(v(tb2)-v(lb2)) > {vdd/2})
 + + (abs(v(tb3)-v(lb3)) > {vdd/2}) + (abs(v(tb4)-v(lb4)) > {vdd/2}) + (abs(v(tb5)-v(lb5)) > {vdd/2})
 + + (abs(v(tb6)-v(lb6)) > {vdd/2}) + (abs(v(tb7)-v(lb7)) > {vdd/2}) + (abs(v(tb8)-v(lb8)) > {vdd/2})
-+ + (abs(v(tb9)-v(lb9)) > {vdd/2}) + (abs(v(tq)-v(lq)) > {vdd/2}) + (abs(v(tqb)-v(lqb)) > {vdd/2})
++ + (abs(v(tb9)-v(lb9)) > {vdd/2})
 bdiff_f diff_f 0 v = (abs(v(f1)-v(m1)) > {vdd/2}) + (abs(v(f2)-v(m2)) > {vdd/2})
 + + (abs(v(f3)-v(m3)) > {vdd/2}) + (abs(v(f4)-v(m4)) > {vdd/2}) + (abs(v(f5)-v(m5)) > {vdd/2})
 + + (abs(v(fb1)-v(mb1)) > {vdd/2}) + (abs(v(fb2)-v(mb2)) > {vdd/2}) + (abs(v(fb3)-v(mb3)) > {vdd/2})
 + + (abs(v(fb4)-v(mb4)) > {vdd/2}) + (abs(v(fb5)-v(mb5)) > {vdd/2})
++ + (abs(v(tq)-v(lq)) > {vdd/2}) + (abs(v(tqb)-v(lqb)) > {vdd/2})
 bmis mis 0 v = v(gate_r) * v(wr) * v(diff_r) + v(gate_f) * v(wf) * v(diff_f)
 
 bprobe_t probe_t 0 v = temper
@@ -127,7 +130,7 @@ let f_to = 13u + 11*per
 set tfv = $&f_from
 set tgv = $&f_to
 save mis vs9#branch vs5#branch vst#branch
-tran 10n $tstopv 0 1n
+tran 10n $tstopv 0 0.2n
 
 * a failed measurement keeps its old value: preset to a value that fails
 let mis_s = 1
@@ -142,10 +145,10 @@ if p_to > $tstopv
 end
 set tpv = $&p_from
 set tqv = $&p_to
-* power over 30 fREF cycles for rotator9 and the toggle, over ten of its own cycles for
-* rotator5
+* power over 30 fREF cycles for rotator9, over ten fPTAT cycles for rotator5 and the
+* toggle
 meas tran i9 avg i(vs9) from=$tpv to=$tqv
-meas tran it avg i(vst) from=$tpv to=$tqv
+meas tran it avg i(vst) from=$tfv to=$tgv
 meas tran i5 avg i(vs5) from=$tfv to=$tgv
 let sequence_mismatch_us = mis_s * 1e6
 let rotator9_power_uw = -i9 * $vhv * 1e6
