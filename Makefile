@@ -16,7 +16,7 @@ SHELL := /bin/bash
 # simulations run at once by the sweeps below, which are too long for CI and are recorded in doc/
 JOBS ?= 4
 
-.PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
+.PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch copy-ratios lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
 
 all: netlist layout cosim build/bench/kalvin_tick_logic.spice
 
@@ -109,6 +109,10 @@ signoff: all
 mismatch: all
 	signoff sim char/mismatch.toml loop -j $(JOBS) --out build/mismatch
 	$(PYTHON) scripts/trim_error.py build/mismatch/spec/values.csv --markdown | tee build/mismatch/trim_error.md
+
+# copy ratios of the rotated mirrors, held and rotating, 20 samples at 0, 35 and 70 C
+copy-ratios: all
+	signoff sim char/copy_ratios.toml copy_ratios -j $(JOBS) --out build/copy_ratios | tee build/copy_ratios.log
 
 lockin: all
 	signoff sim char/lockin.toml loop -j $(JOBS) --out build/lockin

@@ -29,13 +29,16 @@ runs of that deck with the same kit models. The corner is tt unless another is n
      - Comparator copy ratios are a VT-mismatch error that goes as 1/T, so the 35 C trim
        leaves about ±38 K times the copy error; static 1:8 copies give about ±3 C (3σ).
      - blocking
-     - Both comparator copies are built from equal units (IPTAT/4 and IOUT/4 from one unit
-       each), so the rotation can be added without new devices. The rotation itself (dynamic
-       element matching clocked by fREF) is not built.
-     - Model bench with 20 samples printing each copy ratio at 0, 35 and 70 C: not run yet
-       (the model is not built). ``make mismatch`` on the whole loop with static copies
-       (``doc/mismatch.md``): +1.68 C mean and 1.33 C σ at 0 C, −1.20 C and 1.39 C at
-       70 C, so ±5.67 C at 3σ. Listed in signoff/pending.
+     - Every copy between IPTAT and the comparator rotates (``doc/rotation.md``): the nine
+       PMOS units of ptat_gen on fREF, the five ftoi units on fPTAT, and the comparator's
+       halves on a toggle on fPTAT, with transistor-level sequencer leaves.
+     - ``make mismatch`` on the whole loop with static copies (``doc/mismatch.md``):
+       +1.68 C mean and 1.33 C σ at 0 C, −1.20 C and 1.39 C at 70 C, so ±5.67 C at 3σ.
+       With the rotation (commit 1d23268): +0.61 C mean and 0.39 C σ at 0 C, +0.10 C and
+       0.33 C at 70 C, so +1.77 C at 3σ against 2.5 C. The model bench with 20 samples printing each
+       copy ratio at 0, 35 and 70 C: not run yet (the model is not built); the copy-ratio
+       deck's run at 35 C only (20 samples): σ of the IPTAT/4 copy 4.22 % held, 0.24 %
+       rotating; at 0 and 70 C not run.
    * - DR-2
      - The OTA output cannot reach an nfet_01v8_lvt follower gate at ff and 70 C.
      - blocking
@@ -132,31 +135,34 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        M1:M2 has σ of about 4 %, a fixed ΔV offset of about 1.1 mV σ that reads 0.67 C σ at
        0 and 70 C after the trim.
      - blocking
-     - Planned: all nine PMOS units of ptat_gen rotate on fREF, with the copy switches at the
-       cascode sources. A first cut (a 9-state sequencer and three switches a unit) was built
-       and taken out again, because its sequencers double-step at the 10 ns step of the loop
-       decks (``doc/rotation.md``). The core mirror in the tree is static.
-     - ``make mismatch`` on static copies: ±5.67 C at 3σ after the trim (``doc/mismatch.md``).
-       The first cut's copy-ratio deck on four samples at 35 C: M1:M2 σ 0.90 % held, 0.105 %
-       rotating. The 20-sample run and ``make mismatch`` with the rotation: not run.
+     - All nine PMOS units of ptat_gen rotate on fREF through rotator9, each with a tree of
+       four switches at the cascode sources (``doc/rotation.md``). The first cut's
+       sequencers double-stepped at the 10 ns step of the loop decks, and a second design
+       with the transistor leaves in the loop failed there too and tripled the cost of a
+       loop run; the whole-loop decks now run the leaves' logic views, and the leaves are
+       held to them at 0.2 ns in ``benches/blocks/sequencers.sp``.
+     - ``make mismatch`` with the rotation (commit 1d23268): +1.77 C at 3σ, against ±5.67 C
+       static (``doc/mismatch.md``). Copy-ratio deck, 20 samples at 35 C:
+       M1:M2 σ 3.00 % held, 0.43 % rotating; 0 and 70 C not run.
    * - DR-12
      - A comparator swap decoded from a 5-state ring splits 3 to 2 and leaves ε/5, about
        ±0.57 C at 3σ.
      - serious
-     - Planned: the comparator halves swap on a toggle of their own. Built in the first cut
-       only; the comparator in the tree is static.
-     - First cut, four samples at 35 C: σ 1.70 % held, 0.48 % swapping, a reduction of only
-       3.5 times whose cause is not found. The 20-sample run: not run.
+     - The comparator halves swap on a toggle of their own. On fREF its swap pulled fPTAT to
+       250.00 kHz (fREF/4) at 0 C in three of seven samples
+       (``doc/failures/toggle_fref-lock.md``); it now runs on fPTAT's phases.
+     - First cut, four samples at 35 C: σ 1.70 % held, 0.48 % swapping. Copy-ratio deck,
+       20 samples at 35 C, with the toggle on fPTAT: σ 2.14 % held, 0.23 % swapping.
    * - DR-13
      - ftoi units rotated on fREF see the F-to-I ripple at a different phase in each state and
        pull fPTAT to 300 kHz (1.5 × fREF/5), a dead band of ±0.3 C near 48 C.
      - serious
-     - Planned: the ftoi units rotate on fPTAT, one state per period. Built in the first cut
-       only; ftoi in the tree is static.
+     - The ftoi units rotate on fPTAT through rotator5, one state per period, on clkgen_ptat,
+       whose phases are 22 to 151 ns apart so that the 10 ns decks resolve them.
      - ``make lockin`` on the static loop at tt (``doc/lockin.md``): fPTAT does lock to
        3/10 of fREF, at 300.00 kHz from 48.75 to 50 C (up to 0.71 C off), with static
-       copies and so through another path than the one the finding names. With the ftoi
-       rotation on fPTAT: not run.
+       copies and so through another path than the one the finding names. With the
+       rotation: not run.
    * - DR-14
      - One conversion constant c1 cannot remove the symmetric part of the bow, so 0.33 C is
        left at both ends, not 0.2 C.
@@ -169,8 +175,11 @@ runs of that deck with the same kit models. The corner is tt unless another is n
      - The rotators' power (about 0.35 uW) is not in the budget, and their edges dip
        vdd_core by about 9 mV if they share it.
      - minor
-     - Planned: the sequencers run from the unfiltered VDD, and their power counts in the
-       power row. In the first cut only.
-     - Loop bench at tt with the first cut: 2.45 uW against 2.5 uW, against 1.20 uW without
-       it, so its sequencers (334 devices in rotator9 alone) drew about 1.25 uW, not 0.35 uW.
-       With the static copies in the tree the loop reads 1.20 uW.
+     - The sequencers run from the unfiltered VDD, and their power counts in the power row:
+       the logic views that the loop deck runs draw each leaf's energy per cycle, measured
+       at tt by ``benches/blocks/sequencers.sp``.
+     - ``signoff sim`` of the sequencer bench at tt with a 1 ns step (before the step went
+       to 0.2 ns), on the circuit of commit 1d23268: 0.28 uW for the three leaves (rotator9 0.20, rotator5
+       0.053, toggle 0.023 uW). ``signoff sim`` of the loop bench at tt on commit 1b608c5
+       (toggle then on fREF): 1.835 uW against 2.5 uW; the 1.2 uW stretch is missed. The
+       first cut read 2.45 uW.

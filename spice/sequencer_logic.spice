@@ -2,23 +2,31 @@
 * whole-circuit benches. The leaves themselves are transistor-level xschem schematics
 * (scripts/draw_sequencers.py); each view here has the same ports and the same next-state
 * logic, in XSPICE digital primitives, so that a bench of the whole loop runs the rotation
-* without the leaves' 390 MOSFETs (about 2.7 times the cost of each Newton iteration).
-* benches/blocks/sequencers.sp checks the transistor leaves against this logic at every
-* corner.
+* without the leaves' 390 MOSFETs, which raise the cost of each Newton iteration 2.7 times
+* and which ngspice gets wrong at the decks' 10 ns step (doc/rotation.md).
+* benches/blocks/sequencers.sp holds the transistor leaves to this logic at every corner,
+* with a 0.2 ns step. The energies below are from its run at tt on the circuit of commit
+* 1d23268 with a 1 ns step: rotator9 0.201 uW at 1 MHz, rotator5 0.053 uW and the toggle
+* 0.023 uW at 280 kHz.
 *
-* What a view models coarsely: the supply current, which is the leaf's energy per clock
-* cycle at tt drawn at each edge (so the whole-loop power includes the sequencers, but not
-* their leakage at other corners), and the output edges, which are 2 ns ramps. An output is
-* an ideal source.
+* A view powers up in its first state; a transistor leaf powers up in any state, and start
+* brings it there within one cycle. What a view models coarsely: the supply current, which
+* is the leaf's energy per clock cycle at tt drawn on the output edges (so the whole-loop
+* power includes the sequencers, but not their leakage at other corners), and the output
+* edges, which are 2 ns ramps. An output is an ideal source.
 *
 * Timing as in the leaves: each flop is two edge flops, a master that takes its input (and
 * start) as ph1 falls, when the transistor master latch closes, and a slave that takes the
-* master as ph2 rises, when the transistor slave latch opens. Each output follows VDD, as a leaf's inverter
-* output does, so that an off PMOS switch stays off when the rail moves.
+* master as ph2 rises, when the transistor slave latch opens. Each output follows VDD, as a
+* leaf's inverter output does, so that an off PMOS switch stays off when the rail moves.
 
 .model seq_in adc_bridge(in_low = 0.5 in_high = 0.5 rise_delay = 1p fall_delay = 1p)
 .model seq_out dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 2n t_fall = 2n)
-.model seq_dff d_dff(clk_delay = 1n set_delay = 1n reset_delay = 1n ic = 0 rise_delay = 1p fall_delay = 1p)
+* flops that start high and low: a view powers up in its first state
+.model seq_dff0 d_dff(clk_delay = 1n set_delay = 1n reset_delay = 1n ic = 0
++ rise_delay = 1p fall_delay = 1p)
+.model seq_dff1 d_dff(clk_delay = 1n set_delay = 1n reset_delay = 1n ic = 1
++ rise_delay = 1p fall_delay = 1p)
 .model seq_inv d_inverter(rise_delay = 1p fall_delay = 1p)
 .model seq_or d_or(rise_delay = 1p fall_delay = 1p)
 .model seq_and d_and(rise_delay = 1p fall_delay = 1p)
@@ -39,34 +47,36 @@ ainv st stb seq_inv
 a56 [r5 r6] r56 seq_and
 afb [r4 r56] d1 seq_nor
 ag1 [d1 st] e1 seq_or
-am1 e1 ckm NULL NULL h1 NULL seq_dff
-af1 h1 ck NULL NULL r1 rb1 seq_dff
+am1 e1 ckm NULL NULL h1 NULL seq_dff1
+af1 h1 ck NULL NULL r1 rb1 seq_dff1
 ag2 [r1 st] e2 seq_or
-am2 e2 ckm NULL NULL h2 NULL seq_dff
-af2 h2 ck NULL NULL r2 rb2 seq_dff
+am2 e2 ckm NULL NULL h2 NULL seq_dff1
+af2 h2 ck NULL NULL r2 rb2 seq_dff1
 ag3 [r2 st] e3 seq_or
-am3 e3 ckm NULL NULL h3 NULL seq_dff
-af3 h3 ck NULL NULL r3 rb3 seq_dff
+am3 e3 ckm NULL NULL h3 NULL seq_dff1
+af3 h3 ck NULL NULL r3 rb3 seq_dff1
 ag4 [r3 st] e4 seq_or
-am4 e4 ckm NULL NULL h4 NULL seq_dff
-af4 h4 ck NULL NULL r4 rb4 seq_dff
+am4 e4 ckm NULL NULL h4 NULL seq_dff1
+af4 h4 ck NULL NULL r4 rb4 seq_dff1
 ag5 [r4 stb] e5 seq_and
-am5 e5 ckm NULL NULL h5 NULL seq_dff
-af5 h5 ck NULL NULL r5 rb5 seq_dff
+am5 e5 ckm NULL NULL h5 NULL seq_dff0
+af5 h5 ck NULL NULL r5 rb5 seq_dff0
 ag6 [r5 stb] e6 seq_and
-am6 e6 ckm NULL NULL h6 NULL seq_dff
-af6 h6 ck NULL NULL r6 rb6 seq_dff
+am6 e6 ckm NULL NULL h6 NULL seq_dff0
+af6 h6 ck NULL NULL r6 rb6 seq_dff0
 ag7 [r6 stb] e7 seq_and
-am7 e7 ckm NULL NULL h7 NULL seq_dff
-af7 h7 ck NULL NULL r7 rb7 seq_dff
+am7 e7 ckm NULL NULL h7 NULL seq_dff0
+af7 h7 ck NULL NULL r7 rb7 seq_dff0
 ag8 [r7 stb] e8 seq_and
-am8 e8 ckm NULL NULL h8 NULL seq_dff
-af8 h8 ck NULL NULL r8 rb8 seq_dff
+am8 e8 ckm NULL NULL h8 NULL seq_dff0
+af8 h8 ck NULL NULL r8 rb8 seq_dff0
 ag9 [r8 stb] e9 seq_and
-am9 e9 ckm NULL NULL h9 NULL seq_dff
-af9 h9 ck NULL NULL r9 rb9 seq_dff
-aout [r1 r2 r3 r4 r5 r6 r7 r8 r9 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9]
-+ [l_q1 l_q2 l_q3 l_q4 l_q5 l_q6 l_q7 l_q8 l_q9 l_qb1 l_qb2 l_qb3 l_qb4 l_qb5 l_qb6 l_qb7 l_qb8 l_qb9] seq_out
+am9 e9 ckm NULL NULL h9 NULL seq_dff0
+af9 h9 ck NULL NULL r9 rb9 seq_dff0
+aout [r1 r2 r3 r4 r5 r6 r7 r8 r9
++ rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9]
++ [l_q1 l_q2 l_q3 l_q4 l_q5 l_q6 l_q7 l_q8 l_q9
++ l_qb1 l_qb2 l_qb3 l_qb4 l_qb5 l_qb6 l_qb7 l_qb8 l_qb9] seq_out
 b_q1 q1 VSS v = v(VDD, VSS) * v(l_q1)
 b_q2 q2 VSS v = v(VDD, VSS) * v(l_q2)
 b_q3 q3 VSS v = v(VDD, VSS) * v(l_q3)
@@ -86,9 +96,11 @@ b_qb7 qb7 VSS v = v(VDD, VSS) * v(l_qb7)
 b_qb8 qb8 VSS v = v(VDD, VSS) * v(l_qb8)
 b_qb9 qb9 VSS v = v(VDD, VSS) * v(l_qb9)
 * supply current: the leaf's energy per clock cycle at tt (benches/blocks/sequencers.sp),
-* drawn from VDD as 65f charged to the rail at each rising edge of ph2
-ackp [ck] [l_ck] seq_out
-bpwr VDD VSS i = 65f * v(VDD, VSS) * max(ddt(v(l_ck)), 0)
+* drawn from VDD as 62f charged to the rail once a cycle; the q lines change twice a cycle
+* in every state of the cycle (one rises, one falls), so their slopes carry the charge
+bpwr VDD VSS i = 62f * v(VDD, VSS) * 0.5 * (abs(ddt(v(l_q1))) + abs(ddt(v(l_q2)))
++ + abs(ddt(v(l_q3))) + abs(ddt(v(l_q4))) + abs(ddt(v(l_q5))) + abs(ddt(v(l_q6)))
++ + abs(ddt(v(l_q7))) + abs(ddt(v(l_q8))) + abs(ddt(v(l_q9))))
 .ends rotator9_logic
 
 * unit j of ftoi is the copy while q(j) is high
@@ -104,20 +116,20 @@ ainv st stb seq_inv
 * d1 = not(q1 or q2 or q3 or q4); start sets flop 1 and clears 2 to 5
 afb [r1 r2 r3 r4] d1 seq_nor
 ag1 [d1 st] e1 seq_or
-am1 e1 ckm NULL NULL h1 NULL seq_dff
-af1 h1 ck NULL NULL r1 rb1 seq_dff
+am1 e1 ckm NULL NULL h1 NULL seq_dff1
+af1 h1 ck NULL NULL r1 rb1 seq_dff1
 ag2 [r1 stb] e2 seq_and
-am2 e2 ckm NULL NULL h2 NULL seq_dff
-af2 h2 ck NULL NULL r2 rb2 seq_dff
+am2 e2 ckm NULL NULL h2 NULL seq_dff0
+af2 h2 ck NULL NULL r2 rb2 seq_dff0
 ag3 [r2 stb] e3 seq_and
-am3 e3 ckm NULL NULL h3 NULL seq_dff
-af3 h3 ck NULL NULL r3 rb3 seq_dff
+am3 e3 ckm NULL NULL h3 NULL seq_dff0
+af3 h3 ck NULL NULL r3 rb3 seq_dff0
 ag4 [r3 stb] e4 seq_and
-am4 e4 ckm NULL NULL h4 NULL seq_dff
-af4 h4 ck NULL NULL r4 rb4 seq_dff
+am4 e4 ckm NULL NULL h4 NULL seq_dff0
+af4 h4 ck NULL NULL r4 rb4 seq_dff0
 ag5 [r4 stb] e5 seq_and
-am5 e5 ckm NULL NULL h5 NULL seq_dff
-af5 h5 ck NULL NULL r5 rb5 seq_dff
+am5 e5 ckm NULL NULL h5 NULL seq_dff0
+af5 h5 ck NULL NULL r5 rb5 seq_dff0
 aout [r1 r2 r3 r4 r5 rb1 rb2 rb3 rb4 rb5]
 + [l_q1 l_q2 l_q3 l_q4 l_q5 l_qb1 l_qb2 l_qb3 l_qb4 l_qb5] seq_out
 b_q1 q1 VSS v = v(VDD, VSS) * v(l_q1)
@@ -131,9 +143,10 @@ b_qb3 qb3 VSS v = v(VDD, VSS) * v(l_qb3)
 b_qb4 qb4 VSS v = v(VDD, VSS) * v(l_qb4)
 b_qb5 qb5 VSS v = v(VDD, VSS) * v(l_qb5)
 * supply current: the leaf's energy per clock cycle at tt (benches/blocks/sequencers.sp),
-* drawn from VDD as 71f charged to the rail at each rising edge of ph2
-ackp [ck] [l_ck] seq_out
-bpwr VDD VSS i = 71f * v(VDD, VSS) * max(ddt(v(l_ck)), 0)
+* drawn from VDD as 58f charged to the rail once a cycle; the q lines change twice a cycle
+* in every state of the cycle (one rises, one falls), so their slopes carry the charge
+bpwr VDD VSS i = 58f * v(VDD, VSS) * 0.5 * (abs(ddt(v(l_q1))) + abs(ddt(v(l_q2)))
++ + abs(ddt(v(l_q3))) + abs(ddt(v(l_q4))) + abs(ddt(v(l_q5))))
 .ends rotator5_logic
 
 * q and qb trade places every cycle; start clears q
@@ -147,14 +160,13 @@ ain [ph1n ph2n stn] [k1 ck st] seq_in
 ainv1 k1 ckm seq_inv
 ainv st stb seq_inv
 ag1 [rb1 stb] e1 seq_and
-am1 e1 ckm NULL NULL h1 NULL seq_dff
-af1 h1 ck NULL NULL r1 rb1 seq_dff
+am1 e1 ckm NULL NULL h1 NULL seq_dff0
+af1 h1 ck NULL NULL r1 rb1 seq_dff0
 aout [r1 rb1]
 + [l_q l_qb] seq_out
 b_q q VSS v = v(VDD, VSS) * v(l_q)
 b_qb qb VSS v = v(VDD, VSS) * v(l_qb)
-* supply current: the leaf's energy per clock cycle at tt (benches/blocks/sequencers.sp,
-* where it ran on fREF at first), drawn from VDD as 27f charged to the rail at each rising edge of ph2
-ackp [ck] [l_ck] seq_out
-bpwr VDD VSS i = 27f * v(VDD, VSS) * max(ddt(v(l_ck)), 0)
+* supply current: the leaf's energy per clock cycle at tt (benches/blocks/sequencers.sp),
+* drawn from VDD as 25f charged to the rail once a cycle; q and qb each change once a cycle
+bpwr VDD VSS i = 25f * v(VDD, VSS) * 0.5 * (abs(ddt(v(l_q))) + abs(ddt(v(l_qb))))
 .ends toggle_logic

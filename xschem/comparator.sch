@@ -81,7 +81,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=CV3 model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 0 450 0 0 {name=l45 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 510 0 0 {name=l46 sig_type=std_logic lab=VDD}
 T {CV unit} 40 520 0 0 0.2 0.2 {}
-T {swap: half a (MND1, MND2) and half b (MNO1, MNO2) trade diode and output on every fREF cycle} 0 640 0 0 0.3 0.3 {}
+T {swap: half a (MND1, MND2) and half b (MNO1, MNO2) trade diode and output on every fPTAT cycle (toggle on clkgen_ptat)} 0 640 0 0 0.3 0.3 {}
 T {t low} -40 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MSWA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 800 0 0 {name=lr1 sig_type=std_logic lab=VSS}

@@ -11,7 +11,7 @@
 * (doc/failures/rotator_coarse-step.md), which is why the whole-loop decks run the logic
 * views. The bench counts the time in which any transistor output differs from its logic
 * view by more than half the rail, sampled away from the edges: while start holds the
-* first state, and for 30 fREF cycles and 12 fPTAT cycles after start falls. It also prints
+* first state, and for 18 fREF cycles and 6 fPTAT cycles after start falls. It also prints
 * each leaf's power.
 
 .include spice/sequencer_logic.spice
@@ -31,9 +31,9 @@ xclkref vdd 0 fref phi1r phi2r clkgen
 vfp fptat 0 pulse(0 {vdd} 1u 5n 5n 1.7u 3.5u)
 xclkptat vdd 0 fptat phi1f phi2f clkgen_ptat
 
-* start high from 3.25 us to 13.25 us, away from the fREF edges, where the views could
+* start high from 3.25 us to 8.25 us, away from the fREF edges, where the views could
 * take it on different cycles
-vstart start 0 pwl(0 0 3.25u 0 3.255u {vdd} 13.25u {vdd} 13.255u 0)
+vstart start 0 pwl(0 0 3.25u 0 3.255u {vdd} 8.25u {vdd} 8.255u 0)
 
 * transistor leaves
 xr9 vdd_r9 0 phi1r phi2r start t1 t2 t3 t4 t5 t6 t7 t8 t9 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9
@@ -119,14 +119,14 @@ let w0 = 1u + 0.2*per
 let ww = 0.25*per
 alter @vfp[pulse] = [ 0 $&vh 1u 5n 5n $&pw $&per ]
 alter @vwf[pulse] = [ 0 1 $&w0 1n 1n $&ww $&per ]
-let tstop = 13u + 12*per + 1u
-if tstop < 44u
-  let tstop = 44u
+let tstop = 8.25u + 6*per + 1u
+if tstop < 28u
+  let tstop = 28u
 end
 set tstopv = $&tstop
 set vhv = $&vh
-let f_from = 13u + per
-let f_to = 13u + 11*per
+let f_from = 8.25u + per
+let f_to = 8.25u + 6*per
 set tfv = $&f_from
 set tgv = $&f_to
 save mis vs9#branch vs5#branch vst#branch
@@ -138,15 +138,15 @@ let i9 = 1
 let i5 = 1
 let it = 1
 meas tran mis_s integ v(mis) from=4.5u to=$tstopv
-let p_from = 14u
-let p_to = 14u + 30u
+let p_from = 9u
+let p_to = 27u
 if p_to > $tstopv
   let p_to = $tstopv - 1u
 end
 set tpv = $&p_from
 set tqv = $&p_to
-* power over 30 fREF cycles for rotator9, over ten fPTAT cycles for rotator5 and the
-* toggle
+* power over 18 fREF cycles for rotator9 (two rotations), over five fPTAT cycles for
+* rotator5 (one rotation) and the toggle
 meas tran i9 avg i(vs9) from=$tpv to=$tqv
 meas tran it avg i(vst) from=$tfv to=$tgv
 meas tran i5 avg i(vs5) from=$tfv to=$tgv

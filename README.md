@@ -65,15 +65,20 @@ These sweeps ran outside CI, with their records in doc/:
 
 | Record | Figure | Run |
 |---|---|---|
-| Trimmed error of the whole loop with mismatch, static copies (doc/mismatch.md) | ±5.67 C at 3σ (+1.68 C mean at 0 C, −1.20 C at 70 C), against ±2.5 C | `make mismatch`, commit 9245dbf, schematic core |
-| Lock-in to fREF (doc/lockin.md) | locked to 300.00 kHz from 48.75 to 50 C, up to 0.71 C off | `make lockin`, commit 1b49874 (with bias diodes since taken back) |
-| Block benches at the crossings (doc/crossings.md) | every row met; three cascodes under the plan's 100 mV | `make crossings`, commit 85b7d1a |
-| Whole loop at the crossings (doc/crossings.md) | locks at all four, 252.0 to 318.5 kHz | `make crossings-loop`, commit d1f1cf5 |
+| Trimmed error of the whole loop with mismatch, copies rotating (doc/mismatch.md) | +1.77 C at 3σ (+0.61 C mean, 0.39 C σ at 0 C; +0.10 C, 0.33 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 1d23268, extracted core, sequencers' logic views |
+| Trimmed error of the whole loop with mismatch, static copies (doc/mismatch.md) | ±5.67 C at 3σ (+1.68 C mean at 0 C, −1.20 C at 70 C) | `make mismatch`, commit 9245dbf, schematic core |
+| Copy ratios held and rotating, 20 samples at 35 C (doc/rotation.md) | σ of the IPTAT/4 copy 4.22 → 0.24 %, IOUT/4 copy 2.98 → 0.082 %, comparator 2.14 → 0.23 %, core 3.00 → 0.43 % | `signoff sim char/copy_ratios.toml copy_ratios --at temp=35`, after commit 1d23268 |
+| Lock-in to fREF (doc/lockin.md) | locked to 300.00 kHz from 48.75 to 50 C, up to 0.71 C off | `make lockin`, commit 1b49874 (static copies, with bias diodes since taken back); not rerun with the rotation |
+| Block benches at the crossings (doc/crossings.md) | every row met; three cascodes under the plan's 100 mV | `make crossings`, commit 85b7d1a (static copies; not rerun) |
+| Whole loop at the crossings (doc/crossings.md) | locks at all four, 252.0 to 318.5 kHz | `make crossings-loop`, commit d1f1cf5 (static copies; not rerun) |
 | Start-up with the presets disabled (doc/design_review.rst, DR-4) | settles after 475 us, against 300 us | `make settle-no-presets`, commit d1f1cf5 |
 | Rail filter drop, noise and area (doc/rail_filter.md) | 6.0 to 6.9 mV, 13 to 16 uV rms, 9,900 um² | see the record |
 
-The copies between IPTAT and the comparator are still static, which is what puts the trimmed
-error out of reach. A first cut of their rotation was built and taken out again (doc/rotation.md).
+Every copy between IPTAT and the comparator now rotates (doc/rotation.md). The sequencers are
+transistor-level leaves; the whole-loop benches run their logic views
+(`spice/sequencer_logic.spice`), and `benches/blocks/sequencers.sp` holds the leaves to those
+views at every corner, because ngspice computes the leaves wrongly at the decks' 10 ns step and
+they would triple the cost of each loop run.
 Every unmet row and every part not yet built is listed, with its reason, in `signoff/pending`,
 which CI prints.
 
@@ -106,6 +111,7 @@ the command and the commit that made them. `JOBS` sets how many simulations run 
 | Target | What it runs | Record |
 |---|---|---|
 | `make mismatch` | whole loop at tt, 20 mismatch samples at 0, 35 and 70 C, error after the 35 C trim | doc/mismatch.md |
+| `make copy-ratios` | the rotated mirrors' copy ratios, held and rotating, 20 samples at 0, 35 and 70 C | doc/rotation.md |
 | `make lockin` | whole loop at tt in 0.25 C steps over 32 to 35 C and 46 to 50 C | doc/lockin.md |
 | `make crossings` | block benches at the crossings of process, supply, temperature and passives | doc/crossings.md |
 | `make crossings-loop` | whole loop at the same crossings | doc/crossings.md |

@@ -3,13 +3,60 @@
 `make mismatch` runs the whole loop deck (benches/loop.sp) at tt with 20 fixed-seed mismatch
 samples at 0, 35 and 70 C (char/mismatch.toml), then scripts/trim_error.py trims each sample's
 gain at 35 C and reports the error at 0 and 70 C. The 3σ figures are taken about the mean, as
-the specification's trimmed_error row does. These are transistor runs of the loop, not the
-model, so they do not stand for the trimmed_error row, which is judged on the model at every
+the specification's trimmed_error row does. These are transistor runs of the loop (with the
+sequencers' logic views since the rotation), not the model, so they do not stand for the trimmed_error row, which is judged on the model at every
 corner. A sample keeps its mismatch draw at every temperature, because signoff gives sample N
 the same seed at each one.
 
 The reading is the plain gain trim: T = G·f − 273.15 with G = 308.15 K / f(35 C). The fixed
 conversion for the η bow is not applied here.
+
+## With the rotation
+
+Command `make mismatch JOBS=7`, commit 1d23268 (extracted core, every copy rotating: the nine
+ptat_gen units on fREF, the five ftoi units and the comparator halves on fPTAT; the
+whole-loop deck runs the sequencers' logic views, doc/rotation.md), 60 runs, none lost.
+
+| Sample | fPTAT 0 C (kHz) | fPTAT 35 C (kHz) | fPTAT 70 C (kHz) | error 0 C | error 70 C |
+|---|---|---|---|---|---|
+| 1 | 248.39 | 278.94 | 310.56 | +1.24 | -0.08 |
+| 2 | 248.48 | 279.08 | 310.64 | +1.21 | -0.16 |
+| 3 | 246.79 | 277.97 | 309.84 | +0.44 | +0.33 |
+| 4 | 247.74 | 279.04 | 310.81 | +0.43 | +0.08 |
+| 5 | 246.66 | 277.83 | 309.76 | +0.43 | +0.42 |
+| 6 | 250.19 | 281.24 | 312.46 | +0.97 | -0.80 |
+| 7 | 245.92 | 277.13 | 308.87 | +0.30 | +0.29 |
+| 8 | 246.90 | 277.79 | 309.87 | +0.74 | +0.59 |
+| 9 | 247.60 | 278.71 | 310.33 | +0.60 | -0.04 |
+| 10 | 245.06 | 276.40 | 308.26 | +0.06 | +0.52 |
+| 11 | 244.43 | 275.84 | 307.37 | -0.09 | +0.22 |
+| 12 | 247.35 | 278.56 | 310.42 | +0.48 | +0.25 |
+| 13 | 250.00 | 281.36 | 312.96 | +0.65 | -0.39 |
+| 14 | 249.93 | 281.52 | 313.68 | +0.42 | +0.20 |
+| 15 | 246.20 | 277.57 | 309.08 | +0.17 | -0.02 |
+| 16 | 246.73 | 277.76 | 309.59 | +0.58 | +0.32 |
+| 17 | 248.00 | 278.58 | 310.18 | +1.18 | -0.04 |
+| 18 | 248.11 | 278.67 | 310.19 | +1.20 | -0.15 |
+| 19 | 247.24 | 278.25 | 309.95 | +0.66 | +0.11 |
+| 20 | 249.96 | 281.49 | 313.76 | +0.49 | +0.33 |
+
+| Temperature | Mean (C) | Sigma (C) | Mean − 3σ | Mean + 3σ | Least | Greatest |
+|---|---|---|---|---|---|---|
+| 0 C | +0.61 | 0.39 | -0.55 | +1.77 | -0.09 | +1.24 |
+| 70 C | +0.10 | 0.33 | -0.88 | +1.07 | -0.80 | +0.59 |
+
+35 C: fPTAT mean 278.7 kHz, σ 0.58 %. Worst 3σ bound: +1.77 C at 0 C, against ±2.5 C; the
+±1.5 C stretch is missed. The σ is 3.4 times (0 C) and 4.2 times (70 C) smaller than with static copies,
+and the mean moved from +1.68 to +0.61 C at 0 C and from −1.20 to +0.10 C at 70 C.
+
+At 0 C three samples read within 70 Hz of 250.00 kHz (fREF/4): 13 (250.00), 14 (249.93)
+and 20 (249.96). An earlier run on commit 1b608c5, with the comparator's toggle
+on fREF, had three of its first seven samples locked there and was stopped
+(doc/failures/toggle_fref-lock.md). Whether these three are still pulled by fREF is not known:
+`make lockin` has not been run on the rotating loop, and it does not cover 0 C.
+
+Later commits change only the logic views' power-up state and supply-current model and the
+benches; the circuit is that of commit 1d23268.
 
 ## Static copies
 

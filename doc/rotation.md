@@ -17,7 +17,7 @@ measured, and the two designs before it that failed.
 |---|---|---|---|---|
 | ptat_gen core mirror and IPTAT/4 copy | 9 PU units (MP1a..d, MP2a..d, MB9) | 4 on the M1 cascodes (p1), 4 on the M2 cascodes (p2), 1 on the copy cascode (p9) | rotator9 on fREF (clkgen) | 9 fREF cycles |
 | ftoi IOUT/4 copy | 5 PU units (MM1..4, MO) | 4 on the diode cascodes (pm), 1 on the copy cascode (om) | rotator5 on fPTAT (clkgen_ptat) | 5 fPTAT cycles |
-| comparator NMOS mirror | 2 halves of 2 units (MND1, MND2 and MNO1, MNO2) | diode (dm) or output (om) | toggle on fREF (clkgen) | 2 fREF cycles |
+| comparator NMOS mirror | 2 halves of 2 units (MND1, MND2 and MNO1, MNO2) | diode (dm) or output (om) | toggle on fPTAT (clkgen_ptat) | 2 fPTAT cycles |
 
 Each unit's drain goes to its own node (u1..u9 in ptat_gen, v1..v5 in ftoi, da and db in the
 comparator), and minimum-size switches join that node to the source of one cascode. The
@@ -40,7 +40,9 @@ also covers the core mirror's own ratio, which matters because UT·ε there is a
 of ΔV rather than a PTAT term. The ftoi units step once per fPTAT period, so that every
 state sees the same ripple at X; clocked by fREF they would see the ripple at different
 phases and could pull fPTAT to 300 kHz (DR-13). The comparator halves swap on a toggle of
-their own, because any swap decoded from a ring of five splits 3 to 2 and leaves ε/5 (DR-12).
+their own, because any swap decoded from a ring of five splits 3 to 2 and leaves ε/5 (DR-12),
+and the toggle also runs on fPTAT: on fREF its swap pulled fPTAT to fREF/4 at 0 C
+(doc/failures/toggle_fref-lock.md).
 
 ## Sequencers
 
@@ -82,15 +84,15 @@ switched capacitor loses that time from 1.8 us phases.
 
 ## How the rotation is simulated
 
-ngspice computes these latches right with a 1 ns largest step and Gear integration, and
-wrongly at times with the 10 ns step of the whole-loop decks (doc/failures/rotator_coarse-
-step.md). A loop run with the transistor leaves also took 11.9 CPU minutes against 3.7
+ngspice computes these latches wrongly at times with the 10 ns step of the whole-loop decks,
+and even at 1 ns; with a 0.2 ns step and Gear integration it computed them right
+(doc/failures/rotator_coarse-step.md). A loop run with the transistor leaves also took 11.9 CPU minutes against 3.7
 without them, because the 390 MOSFETs of the leaves, each with three body nodes in the
 kit's model, raise the cost of a Newton iteration 2.7 times; CI would not fit in 30 minutes.
 So the work is split:
 
 - benches/blocks/sequencers.sp runs the three transistor leaves, with their line and
-  switch-gate loads, on clkgen and clkgen_ptat, at 1 ns with Gear integration, beside
+  switch-gate loads, on clkgen and clkgen_ptat, at 0.2 ns with Gear integration, beside
   their logic views on the same phases and start, and prints the time in which any output
   differs from its view (row sequencer_logic, at most 0) and each leaf's power.
 - spice/sequencer_logic.spice holds the logic views: the same ports and next-state logic in
@@ -107,4 +109,40 @@ breakpoints, and 0.73 ms an iteration against 0.90).
 
 ## Results
 
-Every figure below is from commit 1b608c5.
+| Run | Figure | Commit |
+|---|---|---|
+| `make mismatch` (doc/mismatch.md), 20 samples at 0, 35 and 70 C, 35 C gain trim | +1.77 C at 3σ at 0 C (mean +0.61, σ 0.39 C), +1.07 C at 70 C (mean +0.10, σ 0.33 C), against ±5.67 C with static copies; 35 C fPTAT σ 0.58 % against 5.94 % | 1d23268 |
+| `signoff sim signoff/kalvin_tick.toml loop --corner tt` | 273.08 kHz, 1.835 uW, X step 22.1 mV (toggle then on fREF) | 1b608c5 |
+| `signoff sim char/copy_ratios.toml copy_ratios --corner tt --samples 0 --at temp=35`, no mismatch | copy ratios held / rotating: core +0.53 / +0.007 %, IPTAT/4 copy +0.39 / −2.08 %, comparator +0.10 / +0.18 %, IOUT/4 copy +0.19 / +0.10 % | working tree after 1d23268 (logic views powering up in their first state) |
+| `signoff sim char/copy_ratios.toml copy_ratios --at temp=35 -j 7` | 20 samples at 35 C, σ held → rotating: core 3.00 → 0.43 %, IPTAT/4 copy 4.22 → 0.24 % (mean −2.08 %), comparator 2.14 → 0.23 %, IOUT/4 copy 2.98 → 0.082 %; 0 and 70 C not run | working tree after 1d23268, as above |
+| `signoff sim signoff/kalvin_tick.toml sequencers`, 1 ns step, trapezoidal then Gear | see doc/failures/rotator_coarse-step.md; at 0.2 ns with Gear, ff_hot gave no disagreement (hand run of the same deck) | working tree of 1d23268 |
+
+Two findings stand open. The rotating IPTAT/4 copy reads 2.08 % low on the nominal part, a
+systematic error that the held copy does not have; the likely cause, not isolated by a run,
+is the charge that the copy's switches move at p9 once per fREF cycle, which against a
+23 nA copy is of the size of one minimum switch's channel charge. A charge per cycle over a
+current that goes as T is a 1/T term, so it is a bow the gain trim leaves, and part of the
++0.61 C mean at 0 C. And at 0 C three samples of `make mismatch` sit within 70 Hz of
+fREF/4, which may be a lock that `make lockin` (not run on the rotating loop) would show.
+
+## Designs that failed
+
+1. First cut (merged in commit 844ad3f and taken out in the commit after it). Sequencer
+   flops on two phases made inside each leaf, about 0.4 ns apart, clocked straight from
+   FREF and FPTAT, and a decoding gate for each select line (334 devices in rotator9
+   alone). At the loop decks' 10 ns step they double-stepped, the loop read 240 kHz at tt
+   and 2.45 uW, and a loop run took 19 CPU minutes (doc/failures/rotator_clock-race.md,
+   rotator_coarse-step.md). On four samples at 35 C its copy-ratio deck (1 ns step) cut
+   the spread of the PMOS ratios 9 to 30 times and of the comparator's 3.5 times.
+2. Second design (hand runs on the working tree, not committed). Static two-phase flops
+   on the clock generators' phases, switch trees instead of decoding gates (392 sequencer
+   devices), the transistor leaves in the loop. rotator9 and the toggle stepped right in
+   the loop on fREF, whose edges are a source's breakpoints, but rotator5 on fPTAT
+   double-stepped and the loop read 222 kHz (doc/failures/rotator_ptat-gap.md); with
+   clkgen_ptat the loop deck lost fPTAT altogether. A loop run took 11.9 CPU minutes
+   against 3.7, at the same number of time points, so CI would have taken well over its
+   30 minutes. Flop variants tried on the way: pseudo-static latches with weak keepers
+   (rotator_keeper-fight.md), transmission-gate inputs (rotator_pass-gate-kickback.md) and
+   dynamic latches (rotator_dynamic-leakage.md).
+3. The design on this page keeps the second design's leaves and clkgen_ptat, runs the
+   whole-loop decks on the leaves' logic views, and moved the toggle to fPTAT.
