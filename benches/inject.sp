@@ -49,7 +49,7 @@ let f_clean = 40 / (clean_last - clean_first)
 let f_dirty = 40 / (dirty_last - dirty_first)
 let f_late = 40 / (late_last - late_first)
 * a window that runs into the next part voids the figures
-let overrun = (clean_last > 465u) + (dirty_last > 695u) + (late_last > 925u)
+let overrun = (clean_last gt 465u) + (dirty_last gt 695u) + (late_last gt 925u)
 if overrun > 0
   let f_clean = 0
 end
