@@ -68,7 +68,13 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        bench-only copy of the top level, on the circuit of commit d1f1cf5 with the extracted
        core): fPTAT settles 475 us after VDD reaches 1.62 V, against 300 us, and VX, the
        follower gate and VOUT reach their final values after 382 to 394 us, so the presets
-       are needed.
+       are needed. With the first rotation that landed (CI of commit f95a875) VX, the
+       follower gate and VOUT reach their final values within 64 us at every corner, but the
+       settling row was missed at ss_cold (419 and 417 us) and at ff_hot after the 100 us
+       ramp (345 us), because rotator9's steps pulled fPTAT towards fREF/4. With one switch
+       per destination in ptat_gen, ``signoff sim`` of the settle bench reads 124.5 and
+       98.5 us at ss_cold and 92.0 us at ff_hot after the 100 us ramp
+       (``doc/failures/kalvin_tick-fref4-beat.md``).
    * - DR-5
      - A 1 MHz synchroniser aliases fPTAT above fREF/2 during pull-in.
      - serious
@@ -135,15 +141,18 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        M1:M2 has σ of about 4 %, a fixed ΔV offset of about 1.1 mV σ that reads 0.67 C σ at
        0 and 70 C after the trim.
      - blocking
-     - All nine PMOS units of ptat_gen rotate on fREF through rotator9, each with a tree of
-       four switches at the cascode sources (``doc/rotation.md``). The first cut's
+     - All nine PMOS units of ptat_gen rotate on fREF through rotator9, each with one switch
+       to each of the three cascode sources, decoded in rotator9 (``doc/rotation.md``). The first cut's
        sequencers double-stepped at the 10 ns step of the loop decks, and a second design
        with the transistor leaves in the loop failed there too and tripled the cost of a
        loop run; the whole-loop decks now run the leaves' logic views, and the leaves are
        held to them at 0.2 ns in ``benches/blocks/sequencers.sp``.
      - ``make mismatch`` with the rotation (commit 1d23268): +1.77 C at 3σ, against ±5.67 C
-       static (``doc/mismatch.md``). Copy-ratio deck, 20 samples at 35 C:
-       M1:M2 σ 3.00 % held, 0.43 % rotating; 0 and 70 C not run.
+       static (``doc/mismatch.md``). Copy-ratio deck, 20 samples at 0, 35 and 70 C
+       (commits 1d23268 and f95a875): M1:M2 σ 3.24, 3.00 and 2.81 % held, 0.47, 0.43 and
+       0.39 % rotating. Both runs are of the four-switch tree that came before the present
+       switches; on these, only the nominal part has run (IPTAT/4 copy −0.25, −0.14 and
+       0.00 % at 0, 35 and 70 C, against −2.50, −2.08 and −1.74 % on the tree).
    * - DR-12
      - A comparator swap decoded from a 5-state ring splits 3 to 2 and leaves ε/5, about
        ±0.57 C at 3σ.
@@ -161,8 +170,11 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        whose phases are 22 to 151 ns apart so that the 10 ns decks resolve them.
      - ``make lockin`` on the static loop at tt (``doc/lockin.md``): fPTAT does lock to
        3/10 of fREF, at 300.00 kHz from 48.75 to 50 C (up to 0.71 C off), with static
-       copies and so through another path than the one the finding names. With the
-       rotation: not run.
+       copies and so through another path than the one the finding names. On the
+       four-switch rotation (commit 424ce6d) the 1 to 3 C span sat at 250 kHz (fREF/4), a
+       lock through rotator9's steps; with the present switches the loop still reads
+       249.96 kHz at −2.5 C, 2.1 kHz under a straight line (``doc/lockin.md``). The 2/7 and
+       3/10 spans have not run with the rotation. Listed in signoff/pending.
    * - DR-14
      - One conversion constant c1 cannot remove the symmetric part of the bow, so 0.33 C is
        left at both ends, not 0.2 C.
@@ -182,4 +194,8 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        to 0.2 ns), on the circuit of commit 1d23268: 0.28 uW for the three leaves (rotator9 0.20, rotator5
        0.053, toggle 0.023 uW). ``signoff sim`` of the loop bench at tt on commit 1b608c5
        (toggle then on fREF): 1.835 uW against 2.5 uW; the 1.2 uW stretch is missed. The
-       first cut read 2.45 uW.
+       first cut read 2.45 uW. CI's ``signoff run`` of commit f95a875: 1.731 uW at tt,
+       and the sequencer bench at 0.2 ns gives 0.28 uW for the three leaves at tt, 0.21 uW
+       at ss_cold and 0.61 uW at ff_hot. With rotator9's decoding gates (``signoff sim`` of
+       the loop and sequencer benches): 1.859 uW at tt, and 0.40, 0.31 and 0.80 uW for the
+       leaves.

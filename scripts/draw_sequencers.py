@@ -3,9 +3,10 @@
 
     python3 scripts/draw_sequencers.py          writes xschem/{rotator9,rotator5,toggle}.{sch,sym}
 
-The sequencers are regular logic: the same two-phase flop fifteen times, with a few gates
-around it. They are described here once, gate by gate, and drawn from that description, so
-the schematics and the symbols are generated files: edit this script, not them.
+The sequencers are regular logic: the same two-phase flop fifteen times, with feedback and
+decoding gates around it. They are described here once, gate by gate, and drawn from that
+description, so the schematics and the symbols are generated files: edit this script, not
+them.
 
 Every gate is a vertical stack of devices, top (VDD side) to bottom (VSS side). A stack
 node shared by two neighbouring devices is a wire; every other terminal carries a label
@@ -19,7 +20,7 @@ high and the slave while ph2 is high; ph1 and ph2 are the non-overlapping phases
 leaf's clock generator (clkgen on fREF, clkgen_ptat on fPTAT), so the output moves at the
 rising edge of ph2. ngspice computes these latches right with a 1 ns largest step and
 wrongly at times with the 10 ns step of the whole-loop decks (rotator_coarse-step.md), so
-benches/blocks/sequencers.sp checks the leaves at 1 ns against their logic views
+benches/blocks/sequencers.sp checks the leaves at 0.2 ns against their logic views
 (spice/sequencer_logic.spice), which the whole-loop decks run in their place.
 """
 
@@ -178,16 +179,25 @@ def rotator9():
     Nine flops in a shift register (q(j) takes q(j-1)); the first takes
     d1 = not(q4 or (q5 and q6)), which leaves one cycle of nine states with four adjacent
     ones and reaches it from any of the 512 states. Start sets flops 1 to 4 and clears the
-    rest. ptat_gen decodes q and qb with its switch tree: unit j is on the M1 side while
-    q(j) is high, on the copy while q(j) is low and q(j+1) high, and on the M2 side
-    otherwise (flop 1 after flop 9), so every unit has one destination in every state."""
+    rest. Unit j is on the M1 side while q(j) is high, on the copy while q(j) is low and
+    q(j+1) high, and on the M2 side otherwise (flop 1 after flop 9). Each unit has one
+    switch to each side, low-active: qb(j) to M1, b(j) = nand(qb(j), qb(j+1)) to M2 and
+    c(j) = nand(qb(j), q(j+1)) to the copy, so every unit has one destination in every
+    state, and at each step one copy switch opens as another closes."""
     rows = [clock_inputs() + [aoi21("fb", "q4", "q5", "q6", "d1")]]
     for j in range(1, 10):
         d = "d1" if j == 1 else f"q{j - 1}"
         mode = "set" if j <= 4 else "clear"
         rows.append(flop(f"f{j}", d, f"q{j}", f"qb{j}", mode))
+    decode = []
+    for j in range(1, 10):
+        n = j % 9 + 1
+        decode.append(nand2(f"b{j}", f"qb{j}", f"qb{n}", f"b{j}"))
+        decode.append(nand2(f"c{j}", f"qb{j}", f"q{n}", f"c{j}"))
+    rows += [decode[:6], decode[6:12], decode[12:]]
     ports = (["VDD", "VSS"], ["ph1", "ph2", "start"],
-             [f"q{j}" for j in range(1, 10)] + [f"qb{j}" for j in range(1, 10)])
+             [f"q{j}" for j in range(1, 10)] + [f"qb{j}" for j in range(1, 10)]
+             + [f"b{j}" for j in range(1, 10)] + [f"c{j}" for j in range(1, 10)])
     return "rotator9", rows, ports
 
 

@@ -9,8 +9,9 @@ xfilter VDD VSS vdd_core rail_filter
 * reference clock and PTAT generator
 xclkref vdd_core VSS FREF phi1r phi2r clkgen
 xgen vdd_core VSS phi1r phi2r gate d1 d2 s2 cs1 vbp vbpc vbn iptat_cmp start hold
-+ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
-+ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 ptat_gen
++ rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9
++ rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 ptat_gen
 xcore VSS gate d1 d2 s2 cs1 cs2 ptat_core
 
 * frequency-to-current converter
@@ -32,7 +33,9 @@ xclkptat vdd_core VSS FPTAT phi1f phi2f clkgen_ptat
 * pull fPTAT to fREF/4 as it did on fREF (doc/failures/toggle_fref-lock.md).
 xrotref VDD VSS phi1r phi2r start
 + rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
-+ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rotator9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9
++ rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9
++ rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rotator9
 xtoggle VDD VSS phi1f phi2f start tq tqb toggle
 xrotptat VDD VSS phi1f phi2f start fq1 fq2 fq3 fq4 fq5 fqb1 fqb2 fqb3 fqb4 fqb5 rotator5
 
@@ -59,15 +62,24 @@ cw_start start VSS 20f
 
 * wire load, select lines of the rotation (10 fF: the sequencers sit beside the unit
 * arrays, about 100 um of metal 1 each)
-cw_rq1 rq1 VSS 10f
-cw_rq2 rq2 VSS 10f
-cw_rq3 rq3 VSS 10f
-cw_rq4 rq4 VSS 10f
-cw_rq5 rq5 VSS 10f
-cw_rq6 rq6 VSS 10f
-cw_rq7 rq7 VSS 10f
-cw_rq8 rq8 VSS 10f
-cw_rq9 rq9 VSS 10f
+cw_rb1 rb1 VSS 10f
+cw_rb2 rb2 VSS 10f
+cw_rb3 rb3 VSS 10f
+cw_rb4 rb4 VSS 10f
+cw_rb5 rb5 VSS 10f
+cw_rb6 rb6 VSS 10f
+cw_rb7 rb7 VSS 10f
+cw_rb8 rb8 VSS 10f
+cw_rb9 rb9 VSS 10f
+cw_rc1 rc1 VSS 10f
+cw_rc2 rc2 VSS 10f
+cw_rc3 rc3 VSS 10f
+cw_rc4 rc4 VSS 10f
+cw_rc5 rc5 VSS 10f
+cw_rc6 rc6 VSS 10f
+cw_rc7 rc7 VSS 10f
+cw_rc8 rc8 VSS 10f
+cw_rc9 rc9 VSS 10f
 cw_rqb1 rqb1 VSS 10f
 cw_rqb2 rqb2 VSS 10f
 cw_rqb3 rqb3 VSS 10f

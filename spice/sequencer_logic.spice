@@ -5,9 +5,9 @@
 * without the leaves' 390 MOSFETs, which raise the cost of each Newton iteration 2.7 times
 * and which ngspice gets wrong at the decks' 10 ns step (doc/rotation.md).
 * benches/blocks/sequencers.sp holds the transistor leaves to this logic at every corner,
-* with a 0.2 ns step. The energies below are from its run at tt on the circuit of commit
-* 1d23268 with a 1 ns step: rotator9 0.201 uW at 1 MHz, rotator5 0.053 uW and the toggle
-* 0.023 uW at 280 kHz.
+* with a 0.2 ns step. The energies below are from its run at tt (`signoff sim` of the bench,
+* with rotator9's decoding gates): rotator9 0.323 uW at 1 MHz, rotator5 0.053 uW and the
+* toggle 0.023 uW at 280 kHz.
 *
 * A view powers up in its first state; a transistor leaf powers up in any state, and start
 * brings it there within one cycle. What a view models coarsely: the supply current, which
@@ -32,9 +32,11 @@
 .model seq_and d_and(rise_delay = 1p fall_delay = 1p)
 .model seq_nor d_nor(rise_delay = 1p fall_delay = 1p)
 
-* unit j: M1 side while q(j) is high; copy while q(j) is low and q(j+1) high; M2 otherwise
+* unit j: M1 side while q(j) is high; copy while q(j) is low and q(j+1) high; M2 otherwise;
+* its low-active switches take qb(j) (M1), b(j) = nand(qb(j), qb(j+1)) (M2) and
+* c(j) = nand(qb(j), q(j+1)) (copy)
 .subckt rotator9_logic VDD VSS ph1 ph2 start q1 q2 q3 q4 q5 q6 q7 q8 q9
-+ qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9
++ qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 b1 b2 b3 b4 b5 b6 b7 b8 b9 c1 c2 c3 c4 c5 c6 c7 c8 c9
 * ph2 and start scaled to 0..1, so that the bridge threshold sits at half the rail
 bph1 ph1n VSS v = v(ph1, VSS) / max(v(VDD, VSS), 0.1)
 bph2 ph2n VSS v = v(ph2, VSS) / max(v(VDD, VSS), 0.1)
@@ -95,10 +97,29 @@ b_qb6 qb6 VSS v = v(VDD, VSS) * v(l_qb6)
 b_qb7 qb7 VSS v = v(VDD, VSS) * v(l_qb7)
 b_qb8 qb8 VSS v = v(VDD, VSS) * v(l_qb8)
 b_qb9 qb9 VSS v = v(VDD, VSS) * v(l_qb9)
+* decoding gates, as nand2 of the ramped flop outputs
+b_b1 b1 VSS v = v(VDD, VSS) * (1 - v(l_qb1) * v(l_qb2))
+b_b2 b2 VSS v = v(VDD, VSS) * (1 - v(l_qb2) * v(l_qb3))
+b_b3 b3 VSS v = v(VDD, VSS) * (1 - v(l_qb3) * v(l_qb4))
+b_b4 b4 VSS v = v(VDD, VSS) * (1 - v(l_qb4) * v(l_qb5))
+b_b5 b5 VSS v = v(VDD, VSS) * (1 - v(l_qb5) * v(l_qb6))
+b_b6 b6 VSS v = v(VDD, VSS) * (1 - v(l_qb6) * v(l_qb7))
+b_b7 b7 VSS v = v(VDD, VSS) * (1 - v(l_qb7) * v(l_qb8))
+b_b8 b8 VSS v = v(VDD, VSS) * (1 - v(l_qb8) * v(l_qb9))
+b_b9 b9 VSS v = v(VDD, VSS) * (1 - v(l_qb9) * v(l_qb1))
+b_c1 c1 VSS v = v(VDD, VSS) * (1 - v(l_qb1) * v(l_q2))
+b_c2 c2 VSS v = v(VDD, VSS) * (1 - v(l_qb2) * v(l_q3))
+b_c3 c3 VSS v = v(VDD, VSS) * (1 - v(l_qb3) * v(l_q4))
+b_c4 c4 VSS v = v(VDD, VSS) * (1 - v(l_qb4) * v(l_q5))
+b_c5 c5 VSS v = v(VDD, VSS) * (1 - v(l_qb5) * v(l_q6))
+b_c6 c6 VSS v = v(VDD, VSS) * (1 - v(l_qb6) * v(l_q7))
+b_c7 c7 VSS v = v(VDD, VSS) * (1 - v(l_qb7) * v(l_q8))
+b_c8 c8 VSS v = v(VDD, VSS) * (1 - v(l_qb8) * v(l_q9))
+b_c9 c9 VSS v = v(VDD, VSS) * (1 - v(l_qb9) * v(l_q1))
 * supply current: the leaf's energy per clock cycle at tt (benches/blocks/sequencers.sp),
-* drawn from VDD as 62f charged to the rail once a cycle; the q lines change twice a cycle
+* drawn from VDD as 100f charged to the rail once a cycle; the q lines change twice a cycle
 * in every state of the cycle (one rises, one falls), so their slopes carry the charge
-bpwr VDD VSS i = 62f * v(VDD, VSS) * 0.5 * (abs(ddt(v(l_q1))) + abs(ddt(v(l_q2)))
+bpwr VDD VSS i = 100f * v(VDD, VSS) * 0.5 * (abs(ddt(v(l_q1))) + abs(ddt(v(l_q2)))
 + + abs(ddt(v(l_q3))) + abs(ddt(v(l_q4))) + abs(ddt(v(l_q5))) + abs(ddt(v(l_q6)))
 + + abs(ddt(v(l_q7))) + abs(ddt(v(l_q8))) + abs(ddt(v(l_q9))))
 .ends rotator9_logic

@@ -22,8 +22,9 @@ vstart rstart 0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
 
 * blocks as wired in kalvin_tick, with ammeters on the core branches and the copy
 xgen vdd 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_gen start hold
-+ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
-+ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 ptat_gen
++ rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9
++ rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 ptat_gen
 xcore 0 gate d1 d2 s2 cs1 cs2 ptat_core
 vm1 d1g d1 0
 vm2 d2g d2 0
@@ -37,7 +38,9 @@ xcmp vdd 0 iptat_cmp vout hold t tb comparator
 * benches
 xrotref vdd 0 phi1r phi2r rstart
 + rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
-+ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rotator9_logic
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9
++ rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9
++ rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rotator9_logic
 xtoggle vdd 0 phi1f phi2f rstart t tb toggle_logic
 xrotptat vdd 0 phi1f phi2f rstart sel1 sel2 sel3 sel4 sel5 selb1 selb2 selb3 selb4 selb5
 + rotator5_logic
@@ -78,15 +81,24 @@ cw_selb5 selb5 0 10f
 cw_t t 0 10f
 cw_tb tb 0 10f
 
-cw_rq1 rq1 0 10f
-cw_rq2 rq2 0 10f
-cw_rq3 rq3 0 10f
-cw_rq4 rq4 0 10f
-cw_rq5 rq5 0 10f
-cw_rq6 rq6 0 10f
-cw_rq7 rq7 0 10f
-cw_rq8 rq8 0 10f
-cw_rq9 rq9 0 10f
+cw_rb1 rb1 0 10f
+cw_rb2 rb2 0 10f
+cw_rb3 rb3 0 10f
+cw_rb4 rb4 0 10f
+cw_rb5 rb5 0 10f
+cw_rb6 rb6 0 10f
+cw_rb7 rb7 0 10f
+cw_rb8 rb8 0 10f
+cw_rb9 rb9 0 10f
+cw_rc1 rc1 0 10f
+cw_rc2 rc2 0 10f
+cw_rc3 rc3 0 10f
+cw_rc4 rc4 0 10f
+cw_rc5 rc5 0 10f
+cw_rc6 rc6 0 10f
+cw_rc7 rc7 0 10f
+cw_rc8 rc8 0 10f
+cw_rc9 rc9 0 10f
 cw_rqb1 rqb1 0 10f
 cw_rqb2 rqb2 0 10f
 cw_rqb3 rqb3 0 10f

@@ -23,21 +23,33 @@ rfb fb_src fb 1k
 .subckt gen_under_test vdd vddk fref s2 gate vbp vbpc vbn iptat_cmp im1 im2
 xclk vddk 0 fref phi1r phi2r clkgen
 xgen vdd 0 phi1r phi2r gate d1g d2g s2 cs1 vbp vbpc vbn iptat_cmp start hold
-+ rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
-+ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 ptat_gen
++ rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9
++ rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 ptat_gen
 * rotation of the mirror units on the copy's own phases (rotator9's logic view)
 xrot vdd 0 phi1r phi2r start
 + rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9
-+ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rotator9_logic
-cs_rq1 rq1 0 10f
-cs_rq2 rq2 0 10f
-cs_rq3 rq3 0 10f
-cs_rq4 rq4 0 10f
-cs_rq5 rq5 0 10f
-cs_rq6 rq6 0 10f
-cs_rq7 rq7 0 10f
-cs_rq8 rq8 0 10f
-cs_rq9 rq9 0 10f
++ rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9
++ rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9
++ rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rotator9_logic
+cs_rb1 rb1 0 10f
+cs_rb2 rb2 0 10f
+cs_rb3 rb3 0 10f
+cs_rb4 rb4 0 10f
+cs_rb5 rb5 0 10f
+cs_rb6 rb6 0 10f
+cs_rb7 rb7 0 10f
+cs_rb8 rb8 0 10f
+cs_rb9 rb9 0 10f
+cs_rc1 rc1 0 10f
+cs_rc2 rc2 0 10f
+cs_rc3 rc3 0 10f
+cs_rc4 rc4 0 10f
+cs_rc5 rc5 0 10f
+cs_rc6 rc6 0 10f
+cs_rc7 rc7 0 10f
+cs_rc8 rc8 0 10f
+cs_rc9 rc9 0 10f
 cs_rqb1 rqb1 0 10f
 cs_rqb2 rqb2 0 10f
 cs_rqb3 rqb3 0 10f

@@ -37,13 +37,13 @@ vstart start 0 pwl(0 0 3.25u 0 3.255u {vdd} 8.25u {vdd} 8.255u 0)
 
 * transistor leaves
 xr9 vdd_r9 0 phi1r phi2r start t1 t2 t3 t4 t5 t6 t7 t8 t9 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9
-+ rotator9
++ tx1 tx2 tx3 tx4 tx5 tx6 tx7 tx8 tx9 ty1 ty2 ty3 ty4 ty5 ty6 ty7 ty8 ty9 rotator9
 xr5 vdd_r5 0 phi1f phi2f start f1 f2 f3 f4 f5 fb1 fb2 fb3 fb4 fb5 rotator5
 xtg vdd_tg 0 phi1f phi2f start tq tqb toggle
 
 * logic views
 xl9 vdd 0 phi1r phi2r start l1 l2 l3 l4 l5 l6 l7 l8 l9 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9
-+ rotator9_logic
++ lx1 lx2 lx3 lx4 lx5 lx6 lx7 lx8 lx9 ly1 ly2 ly3 ly4 ly5 ly6 ly7 ly8 ly9 rotator9_logic
 xl5 vdd 0 phi1f phi2f start m1 m2 m3 m4 m5 mb1 mb2 mb3 mb4 mb5 rotator5_logic
 xlt vdd 0 phi1f phi2f start lq lqb toggle_logic
 
@@ -66,6 +66,24 @@ c_tb6 tb6 0 13f
 c_tb7 tb7 0 13f
 c_tb8 tb8 0 13f
 c_tb9 tb9 0 13f
+c_tx1 tx1 0 13f
+c_tx2 tx2 0 13f
+c_tx3 tx3 0 13f
+c_tx4 tx4 0 13f
+c_tx5 tx5 0 13f
+c_tx6 tx6 0 13f
+c_tx7 tx7 0 13f
+c_tx8 tx8 0 13f
+c_tx9 tx9 0 13f
+c_ty1 ty1 0 13f
+c_ty2 ty2 0 13f
+c_ty3 ty3 0 13f
+c_ty4 ty4 0 13f
+c_ty5 ty5 0 13f
+c_ty6 ty6 0 13f
+c_ty7 ty7 0 13f
+c_ty8 ty8 0 13f
+c_ty9 ty9 0 13f
 c_f1 f1 0 13f
 c_f2 f2 0 13f
 c_f3 f3 0 13f
@@ -96,6 +114,15 @@ bdiff_r diff_r 0 v = (abs(v(t1)-v(l1)) > {vdd/2}) + (abs(v(t2)-v(l2)) > {vdd/2})
 + + (abs(v(tb3)-v(lb3)) > {vdd/2}) + (abs(v(tb4)-v(lb4)) > {vdd/2}) + (abs(v(tb5)-v(lb5)) > {vdd/2})
 + + (abs(v(tb6)-v(lb6)) > {vdd/2}) + (abs(v(tb7)-v(lb7)) > {vdd/2}) + (abs(v(tb8)-v(lb8)) > {vdd/2})
 + + (abs(v(tb9)-v(lb9)) > {vdd/2})
++ + (abs(v(tx1)-v(lx1)) > {vdd/2}) + (abs(v(ty1)-v(ly1)) > {vdd/2})
++ + (abs(v(tx2)-v(lx2)) > {vdd/2}) + (abs(v(ty2)-v(ly2)) > {vdd/2})
++ + (abs(v(tx3)-v(lx3)) > {vdd/2}) + (abs(v(ty3)-v(ly3)) > {vdd/2})
++ + (abs(v(tx4)-v(lx4)) > {vdd/2}) + (abs(v(ty4)-v(ly4)) > {vdd/2})
++ + (abs(v(tx5)-v(lx5)) > {vdd/2}) + (abs(v(ty5)-v(ly5)) > {vdd/2})
++ + (abs(v(tx6)-v(lx6)) > {vdd/2}) + (abs(v(ty6)-v(ly6)) > {vdd/2})
++ + (abs(v(tx7)-v(lx7)) > {vdd/2}) + (abs(v(ty7)-v(ly7)) > {vdd/2})
++ + (abs(v(tx8)-v(lx8)) > {vdd/2}) + (abs(v(ty8)-v(ly8)) > {vdd/2})
++ + (abs(v(tx9)-v(lx9)) > {vdd/2}) + (abs(v(ty9)-v(ly9)) > {vdd/2})
 bdiff_f diff_f 0 v = (abs(v(f1)-v(m1)) > {vdd/2}) + (abs(v(f2)-v(m2)) > {vdd/2})
 + + (abs(v(f3)-v(m3)) > {vdd/2}) + (abs(v(f4)-v(m4)) > {vdd/2}) + (abs(v(f5)-v(m5)) > {vdd/2})
 + + (abs(v(fb1)-v(mb1)) > {vdd/2}) + (abs(v(fb2)-v(mb2)) > {vdd/2}) + (abs(v(fb3)-v(mb3)) > {vdd/2})

@@ -33,48 +33,60 @@ The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capaci
 ## Results
 
 The figures in the first table are from `signoff run` of `signoff/kalvin_tick.toml`, run by
-`.ci/run` in a fresh clone of commit d1f1cf5, on the schematic netlists with ptat_core extracted
-from its layout. In that run the inject bench ran out of its minutes at tt and ff_hot, because
-the machine was loaded by other runs (its minutes were raised afterwards), so the injection
-figures at tt and ff_hot come from `signoff sim signoff/kalvin_tick.toml inject` at each corner
-on the same circuit.
+`.ci/run` in a fresh clone of commit f95a875 (copies rotating), on the schematic netlists with
+ptat_core extracted from its layout. In that run signoff took no injection figure, because a
+`>` in a `let` line of the inject deck is an output redirect to ngspice and the deck stopped
+with an error after printing its figures; the injection figures below are read from that
+run's deck logs, whose windows did not run over (the test now uses `gt`). The settling row
+was missed at ss_cold and at ff_hot. ptat_gen's switches were changed after that run, and
+with them `signoff sim` of the benches reads settling at 124.5 and 98.5 us at ss_cold and
+92.0 us at ff_hot (100 us ramp), line sensitivity at 0.219 %/V, fPTAT at 278.29 kHz and
+power at 1.859 uW at tt (doc/failures/kalvin_tick-fref4-beat.md).
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.4 kHz | loop, tt |
-| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.196 uW | loop, tt |
+| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 272.75 kHz | loop, tt |
+| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.731 uW | loop, tt |
 | Counter against VCO edges (N = 64) | 0 counts | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock flag against the edges | 0 windows | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock raised by the end | 1 | 1 | cosim, tt, ss_cold, ff_hot |
-| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.113 %/V | line, tt, extracted core |
-| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.027 / 0.034 % tt, 0.056 / 0.089 % ss_cold, 0.117 / 0.126 % ff_hot | inject |
-| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 110 / 104 us tt, 121 / 103 us ss_cold, 99 / 91 us ff_hot | settle |
-| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 56 / 31 us tt, 61 / 47 us ss_cold, 39 / 20 us ff_hot | ptat_start |
+| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 1.296 %/V | line, tt, extracted core |
+| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.078 / 0.038 % tt, 0.023 / 0.004 % ss_cold, 0.110 / 0.126 % ff_hot | inject (deck logs) |
+| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 111 / 99 us tt, 419 / 417 us ss_cold (missed), 103 / 345 us ff_hot (missed at 100 us) | settle |
+| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 56 / 31 us tt, 61 / 48 us ss_cold, 38 / 18 us ff_hot | ptat_start |
 | OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
+| Sequencer leaves against their logic views | 0 us | 0 at tt, ss_cold, ff_hot | sequencers (project's row) |
 | CS1:CS2 against 14:6, extracted | ≤ 1 % | 0.62 % tt, 0.54 % ss_cold, 0.70 % ff_hot | caps (signoff/ptat_core.toml) |
 | ptat_core DRC, LVS, extraction | clean, match | clean, match | signoff/ptat_core.toml |
 | Trimmed and untrimmed error, model agreement | | not built | model, agreement |
 | Counter bench, reset test, flow slack and violations | | not built | counter, flow |
 
-The injection figure is printed for two phases of the square wave, and the two differ by 0.007
-to 0.033 %, which is the figure's own resolution (the beat between fREF and fPTAT). The power
-row's 1.2 uW stretch is met by 4 nW. ptat_core passes DRC (KLayout and Magic), LVS and
-extraction, and its planted fault (one CS1 unit unwired) is caught by LVS.
+The injection figure is printed for two phases of the square wave, and the two differ by 0.016
+to 0.040 %, which is the figure's own resolution (the beat between fREF and fPTAT). The
+four-switch rotation of that run cost the line row most of its margin (1.296 %/V against
+0.113 %/V with static copies, commit d1f1cf5), because the charge that rotator9's steps moved
+at the IPTAT/4 copy grew with the select lines' swing, which is VDD. The power row's 1.2 uW stretch is missed
+with the rotation (the sequencers draw 0.28 uW at tt). ptat_core passes DRC (KLayout and
+Magic), LVS and extraction, and its planted fault (one CS1 unit unwired) is caught by LVS.
 
 These sweeps ran outside CI, with their records in doc/:
 
 | Record | Figure | Run |
 |---|---|---|
-| Trimmed error of the whole loop with mismatch, copies rotating (doc/mismatch.md) | +1.77 C at 3σ (+0.61 C mean, 0.39 C σ at 0 C; +0.10 C, 0.33 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 1d23268, extracted core, sequencers' logic views |
+| Trimmed error of the whole loop with mismatch, copies rotating (doc/mismatch.md) | +1.77 C at 3σ (+0.61 C mean, 0.39 C σ at 0 C; +0.10 C, 0.33 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 1d23268 (four-switch tree), extracted core, sequencers' logic views |
 | Trimmed error of the whole loop with mismatch, static copies (doc/mismatch.md) | ±5.67 C at 3σ (+1.68 C mean at 0 C, −1.20 C at 70 C) | `make mismatch`, commit 9245dbf, schematic core |
-| Copy ratios held and rotating, 20 samples at 35 C (doc/rotation.md) | σ of the IPTAT/4 copy 4.22 → 0.24 %, IOUT/4 copy 2.98 → 0.082 %, comparator 2.14 → 0.23 %, core 3.00 → 0.43 % | `signoff sim char/copy_ratios.toml copy_ratios --at temp=35`, after commit 1d23268 |
+| Copy ratios held and rotating, 20 samples at 0, 35 and 70 C (doc/rotation.md) | σ of the IPTAT/4 copy 4.56 / 4.22 / 3.96 → 0.27 / 0.24 / 0.23 %, IOUT/4 copy 3.22 / 2.98 / 2.79 → 0.090 / 0.082 / 0.077 %, comparator 2.39 / 2.14 / 1.94 → 0.32 / 0.23 / 0.27 %, core 3.24 / 3.00 / 2.81 → 0.47 / 0.43 / 0.39 %; the rotating IPTAT/4 copy's mean is −2.47 / −2.08 / −1.70 % | `signoff sim char/copy_ratios.toml copy_ratios`, 35 C after commit 1d23268, 0 and 70 C at commit f95a875 (`--at temp=0,70`) |
 | Lock-in to fREF (doc/lockin.md) | locked to 300.00 kHz from 48.75 to 50 C, up to 0.71 C off | `make lockin`, commit 1b49874 (static copies, with bias diodes since taken back); not rerun with the rotation |
+| Lock-in to fREF/4 with the four-switch rotation (doc/lockin.md) | 249.90 to 250.20 kHz from 1 to 3 C, a lock | `make lockin`, commit 424ce6d, stopped after the 1 to 3 C span; the present switches not swept |
 | Block benches at the crossings (doc/crossings.md) | every row met; three cascodes under the plan's 100 mV | `make crossings`, commit 85b7d1a (static copies; not rerun) |
 | Whole loop at the crossings (doc/crossings.md) | locks at all four, 252.0 to 318.5 kHz | `make crossings-loop`, commit d1f1cf5 (static copies; not rerun) |
 | Start-up with the presets disabled (doc/design_review.rst, DR-4) | settles after 475 us, against 300 us | `make settle-no-presets`, commit d1f1cf5 |
 | Rail filter drop, noise and area (doc/rail_filter.md) | 6.0 to 6.9 mV, 13 to 16 uV rms, 9,900 um² | see the record |
 
-Every copy between IPTAT and the comparator now rotates (doc/rotation.md). The sequencers are
+Every copy between IPTAT and the comparator now rotates (doc/rotation.md). The mismatch,
+copy-ratio, crossing and lock-in records above were made on earlier designs, as each says; the
+present ptat_gen switches (one per destination, decoded in rotator9) have run only the
+benches named in doc/failures/kalvin_tick-fref4-beat.md and CI. The sequencers are
 transistor-level leaves; the whole-loop benches run their logic views
 (`spice/sequencer_logic.spice`), and `benches/blocks/sequencers.sp` holds the leaves to those
 views at every corner, because ngspice computes the leaves wrongly at the decks' 10 ns step and
@@ -112,7 +124,7 @@ the command and the commit that made them. `JOBS` sets how many simulations run 
 |---|---|---|
 | `make mismatch` | whole loop at tt, 20 mismatch samples at 0, 35 and 70 C, error after the 35 C trim | doc/mismatch.md |
 | `make copy-ratios` | the rotated mirrors' copy ratios, held and rotating, 20 samples at 0, 35 and 70 C | doc/rotation.md |
-| `make lockin` | whole loop at tt in 0.25 C steps over 32 to 35 C and 46 to 50 C | doc/lockin.md |
+| `make lockin` | whole loop at tt in 0.25 C steps over 1 to 3 C, 32 to 35 C and 46 to 50 C | doc/lockin.md |
 | `make crossings` | block benches at the crossings of process, supply, temperature and passives | doc/crossings.md |
 | `make crossings-loop` | whole loop at the same crossings | doc/crossings.md |
 | `make inject-unfiltered` | ptat_gen and the whole loop under supply injection with the rail filter bypassed | doc/failures/kalvin_tick-supply-injection.md |

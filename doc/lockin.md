@@ -1,11 +1,12 @@
 # Lock-in of fPTAT to fREF
 
-fPTAT passes 2/7 of fREF (285.7 kHz) near 33 C and 3/10 of fREF (300 kHz) near 48 C at tt. A
-disturbance at fREF or one of its harmonics that reaches the VCO can pull the loop onto such
-a ratio, and the reading then stays put while the temperature moves. `make lockin` runs the
-whole loop of the nominal part at tt (char/lockin.toml, loop deck with the extracted core) in
-0.25 C steps over 32 to 35 C and 46 to 50 C, and scripts/lockin_steps.py fits a line to each
-span and compares every step with the fitted slope.
+fPTAT passes 1/4 of fREF (250 kHz) near 2 C, 2/7 (285.7 kHz) near 33 C and 3/10 (300 kHz)
+near 48 C at tt. A disturbance at fREF or one of its harmonics that reaches the loop can pull
+it onto such a ratio, and the reading then stays put while the temperature moves.
+`make lockin` runs the whole loop of the nominal part at tt (char/lockin.toml, loop deck with
+the extracted core) in 0.25 C steps over 1 to 3 C, 32 to 35 C and 46 to 50 C, and
+scripts/lockin_steps.py fits a line to each span and compares every step with the fitted
+slope.
 
 ## Static copies
 
@@ -51,3 +52,38 @@ The cause is not found yet. The candidates are the disturbances at fREF that eve
 block carries: the CS1 switching in ptat_gen, the fREF clock generator on vdd_core behind the
 rail filter, and the bias lines that the VCO shares with ptat_gen. The case stands in
 signoff/pending (lockin_dead_band) and in doc/failures/kalvin_tick-lockin-300khz.md.
+
+## With the rotation, four-switch tree
+
+Command `make lockin JOBS=6` on commit 424ce6d (the third rotation design of
+doc/rotation.md, whose ptat_gen units switch through a tree of four switches), which also
+steps 1 to 3 C, where the nominal part passes fREF/4. The run was stopped after the nine
+points of that span, because they showed the lock and the design was then changed; the two
+spans above were not rerun on it.
+
+| Temperature (C) | 1 | 1.25 | 1.5 | 1.75 | 2 | 2.25 | 2.5 | 2.75 | 3 |
+|---|---|---|---|---|---|---|---|---|---|
+| fPTAT (kHz) | 249.94 | 249.90 | 249.99 | 250.09 | 249.95 | 250.20 | 250.16 | 249.94 | 249.92 |
+
+Over 2 C, where a free loop would rise by about 1.8 kHz, fPTAT stays within 0.3 kHz of
+250 kHz and does not rise, so the loop is locked to fREF/4 and a reading there is off by up
+to ±1 C. The steps of rotator9 were the path (doc/failures/kalvin_tick-fref4-beat.md).
+
+## With the present switches
+
+With one switch per destination in ptat_gen the nominal part runs about 2 % faster and passes
+fREF/4 near −2 C at tt, so the 1 to 3 C span no longer reaches it. Command
+`signoff sim char/lockin.toml loop --at temp=-2.5,-2,-1.5,-1,-0.5 -j 5` on the working tree
+of the commit that brought these switches, in 0.5 C steps:
+
+| Temperature (C) | −2.5 | −2 | −1.5 | −1 | −0.5 |
+|---|---|---|---|---|---|
+| fPTAT (kHz) | 249.96 | 251.54 | 252.76 | 253.17 | 253.89 |
+
+From −0.5 C to 27 C (278.29 kHz in the loop bench) fPTAT rises 0.89 kHz/C, about 0.45 kHz a
+step. The steps read 1.58, 1.22, 0.41 and 0.72 kHz, and −2.5 C sits 40 Hz from 250 kHz,
+about 2.1 kHz under a line from −0.5 C at that slope, so the loop is still pulled onto fREF/4.
+Five points do not give the width of the band. The pull is not gone with the four-switch
+tree, and its path is not found. A part whose fPTAT passes 250 kHz
+inside 0 to 70 C (a slow or mismatched part near 0 C) reads up to about 1 C wrong there.
+

@@ -17,6 +17,10 @@ Command `make mismatch JOBS=7`, commit 1d23268 (extracted core, every copy rotat
 ptat_gen units on fREF, the five ftoi units and the comparator halves on fPTAT; the
 whole-loop deck runs the sequencers' logic views, doc/rotation.md), 60 runs, none lost.
 
+This is the third rotation design, whose ptat_gen units switch through a tree of four
+switches; its IPTAT/4 copy read about 2 % low on every sample. The present design, with one
+switch per destination, has not run here yet.
+
 | Sample | fPTAT 0 C (kHz) | fPTAT 35 C (kHz) | fPTAT 70 C (kHz) | error 0 C | error 70 C |
 |---|---|---|---|---|---|
 | 1 | 248.39 | 278.94 | 310.56 | +1.24 | -0.08 |

@@ -8,8 +8,8 @@ inversion a copy error ε goes as 1/T, and after the one-point trim at 35 C it l
 σ, so no static mirror of a sensible size meets the error budget (doc/mismatch.md, static
 copies: ±5.67 C at 3σ).
 
-This page describes the rotation as built (the third design), how it is simulated, what was
-measured, and the two designs before it that failed.
+This page describes the rotation as built (the fourth design), how it is simulated, what was
+measured, and the three designs before it that failed.
 
 ## What rotates
 
@@ -22,17 +22,19 @@ measured, and the two designs before it that failed.
 Each unit's drain goes to its own node (u1..u9 in ptat_gen, v1..v5 in ftoi, da and db in the
 comparator), and minimum-size switches join that node to the source of one cascode. The
 switches sit at the cascode sources, where all destinations of a unit are within a few mV of
-each other, so a switch carries almost no VDS when off and the charge that one switch takes
-when it closes is nearly the charge that another gives back when it opens at the same node.
-The cascodes themselves do not rotate.
+each other, so a switch carries almost no VDS when off. The cascodes themselves do not
+rotate.
 
-In ptat_gen each unit has a tree of four PMOS switches, driven straight from the flops of
-rotator9, so that no decoding gate is needed: u(j) to p1 on qb(j); u(j) to w(j) on q(j);
-w(j) to p2 on q(j+1) and w(j) to p9 on qb(j+1). So unit j is on the M1 side while q(j) is
-high, on the copy while q(j) is low and q(j+1) high, and on the M2 side otherwise (flop 1
-after flop 9), and every unit has exactly one path in every state, legal or not. In ftoi,
-unit j's diode switch takes q(j) and its copy switch qb(j). In the comparator the toggle's q
-and qb drive the four NMOS swap switches.
+In ptat_gen each unit has one PMOS switch to each destination, and rotator9 drives all
+three, low-active: u(j) to p1 on qb(j), to p2 on b(j) = nand(qb(j), qb(j+1)) and to p9 on
+c(j) = nand(qb(j), q(j+1)), with the decoding gates inside rotator9 on VDD. So unit j is on
+the M1 side while q(j) is high, on the copy while q(j) is low and q(j+1) high, and on the M2
+side otherwise (flop 1 after flop 9), and every unit has exactly one path in every state,
+legal or not. At each step one copy switch closes and an identical one opens at p9, so the
+channel and overlap charge that the copy gains from one it loses to the other. The four-switch
+tree that came before it (design 3 below) did not balance this way and cost the copy 2 % and
+the loop its settling at ss_cold. In ftoi, unit j's diode switch takes q(j) and its copy switch
+qb(j). In the comparator the toggle's q and qb drive the four NMOS swap switches.
 
 A unit spends 4/9 of the time on each side of the core mirror and 1/9 on the copy, so over
 nine fREF cycles the M1 and M2 sides and the copy each see the mean of all nine units. That
@@ -55,7 +57,7 @@ ph1 is high and the slave while ph2 is high, so the outputs move at the rising e
 
 | Leaf | Ports | Next state | Start | From any power-up state |
 |---|---|---|---|---|
-| rotator9 | VDD VSS ph1 ph2 start q1..q9 qb1..qb9 | shift, d1 = not(q4 or (q5 and q6)) | 111100000 | into the cycle of nine within 17 steps |
+| rotator9 | VDD VSS ph1 ph2 start q1..q9 qb1..qb9 b1..b9 c1..c9 | shift, d1 = not(q4 or (q5 and q6)); b and c decoded as above | 111100000 | into the cycle of nine within 17 steps |
 | rotator5 | VDD VSS ph1 ph2 start q1..q5 qb1..qb5 | shift, d1 = not(q1 or q2 or q3 or q4) | 10000 | into the cycle of five within 4 steps |
 | toggle | VDD VSS ph1 ph2 start q qb | d = qb | q = 0 | at once |
 
@@ -109,6 +111,24 @@ breakpoints, and 0.73 ms an iteration against 0.90).
 
 ## Results
 
+The present switches ran these benches by `signoff sim` on the working tree that became the
+commit adding rotator9's decoding gates, nominal part only:
+
+| Run | Figure |
+|---|---|
+| copy_ratios (char/copy_ratios.toml), tt, 0 / 35 / 70 C | IPTAT/4 copy held +0.35 / +0.38 / +0.53 %, rotating −0.25 / −0.14 / 0.00 %; core rotating +0.13 / +0.27 / +0.46 %; comparator rotating +0.14 / +0.16 / +0.22 %; IOUT/4 copy rotating +0.07 / +0.09 / +0.14 % |
+| copy_ratios, tt, 27 C, 1.62 / 1.98 V | IPTAT/4 copy rotating −0.10 / −0.19 % |
+| loop, tt | 278.29 kHz, 1.859 uW |
+| settle, ss_cold 10 / 100 us ramp, ff_hot 100 us, tt 10 us | 124.5 / 98.5 us, 92.0 us, 109.5 us |
+| sequencers, tt / ss_cold / ff_hot | 0 us against the logic views; 0.40 / 0.31 / 0.80 uW |
+
+`make mismatch` and the copy-ratio runs with mismatch have not run on them yet. The loop's
+power figure carries the logic views' supply current, which each view draws as 2 ns pulses on
+its output edges, and the deck's 10 ns step integrates those coarsely: the same circuit read
+1.859 uW in the loop bench above and 2.19 uW in a run of the same deck at 27 C through
+char/lockin.toml (`--at temp=27`, a hand-edited copy that also probed the supply currents). The records
+below are of the third design (the four-switch tree), with the commit of each run:
+
 | Run | Figure | Commit |
 |---|---|---|
 | `make mismatch` (doc/mismatch.md), 20 samples at 0, 35 and 70 C, 35 C gain trim | +1.77 C at 3σ at 0 C (mean +0.61, σ 0.39 C), +1.07 C at 70 C (mean +0.10, σ 0.33 C), against ±5.67 C with static copies; 35 C fPTAT σ 0.58 % against 5.94 % | 1d23268 |
@@ -116,14 +136,13 @@ breakpoints, and 0.73 ms an iteration against 0.90).
 | `signoff sim char/copy_ratios.toml copy_ratios --corner tt --samples 0 --at temp=35`, no mismatch | copy ratios held / rotating: core +0.53 / +0.007 %, IPTAT/4 copy +0.39 / −2.08 %, comparator +0.10 / +0.18 %, IOUT/4 copy +0.19 / +0.10 % | working tree after 1d23268 (logic views powering up in their first state) |
 | `signoff sim char/copy_ratios.toml copy_ratios --at temp=35 -j 7` | 20 samples at 35 C, σ held → rotating: core 3.00 → 0.43 %, IPTAT/4 copy 4.22 → 0.24 % (mean −2.08 %), comparator 2.14 → 0.23 %, IOUT/4 copy 2.98 → 0.082 %; 0 and 70 C not run | working tree after 1d23268, as above |
 | `signoff sim signoff/kalvin_tick.toml sequencers`, 1 ns step, trapezoidal then Gear | see doc/failures/rotator_coarse-step.md; at 0.2 ns with Gear, ff_hot gave no disagreement (hand run of the same deck) | working tree of 1d23268 |
+| `signoff sim char/copy_ratios.toml copy_ratios --at temp=0,70 -j 5` | 20 samples, σ held → rotating at 0 / 70 C: core 3.24 / 2.81 → 0.47 / 0.39 %, IPTAT/4 copy 4.56 / 3.96 → 0.27 / 0.23 % (mean −2.47 / −1.70 %), comparator 2.39 / 1.94 → 0.32 / 0.27 %, IOUT/4 copy 3.22 / 2.79 → 0.090 / 0.077 % | f95a875 |
+| `signoff sim char/copy_ratios.toml copy_ratios --corner tt --samples 0 --at temp=27 --at vdd=1.62,1.98` | IPTAT/4 copy rotating −1.78 / −2.42 %, held +0.34 / +0.41 % | 424ce6d |
+| CI's `signoff run` | line 1.296 %/V; settling missed at ss_cold and ff_hot (doc/failures/kalvin_tick-fref4-beat.md); 1.731 uW | f95a875 |
 
-Two findings stand open. The rotating IPTAT/4 copy reads 2.08 % low on the nominal part, a
-systematic error that the held copy does not have; the likely cause, not isolated by a run,
-is the charge that the copy's switches move at p9 once per fREF cycle, which against a
-23 nA copy is of the size of one minimum switch's channel charge. A charge per cycle over a
-current that goes as T is a 1/T term, so it is a bow the gain trim leaves, and part of the
-+0.61 C mean at 0 C. And at 0 C three samples of `make mismatch` sit within 70 Hz of
-fREF/4, which may be a lock that `make lockin` (not run on the rotating loop) would show.
+On the tree the rotating IPTAT/4 copy read about 2 % low on every sample, and the error grew
+with VDD and fell with temperature, as a charge per step does against a copy current that
+goes as T. The cause and its fix are in doc/failures/kalvin_tick-fref4-beat.md.
 
 ## Designs that failed
 
@@ -144,5 +163,16 @@ fREF/4, which may be a lock that `make lockin` (not run on the rotating loop) wo
    30 minutes. Flop variants tried on the way: pseudo-static latches with weak keepers
    (rotator_keeper-fight.md), transmission-gate inputs (rotator_pass-gate-kickback.md) and
    dynamic latches (rotator_dynamic-leakage.md).
-3. The design on this page keeps the second design's leaves and clkgen_ptat, runs the
-   whole-loop decks on the leaves' logic views, and moved the toggle to fPTAT.
+3. Third design (commit 1b608c5, with the toggle moved to fPTAT in 1d23268, merged in
+   f95a875). The second design's leaves and clkgen_ptat, the whole-loop decks on the
+   leaves' logic views, and in ptat_gen a tree of four switches per unit driven straight
+   from the flops: u(j) to p1 on qb(j), u(j) to w(j) on q(j), then w(j) to p2 on q(j+1) or
+   to p9 on qb(j+1). At each step the unit entering the copy closed its u-to-w switch and
+   another unit's idle w node joined p9, and the copy paid their channel and overlap charge
+   without getting it back. The nominal part's copy read −2.50, −2.08 and −1.74 % at 0, 35
+   and 70 C, and −1.78 and −2.42 % at 1.62 and 1.98 V (27 C), which took the line row to
+   1.296 %/V. The same steps pulled fPTAT to fREF/4: the settling row was missed at ss_cold
+   and ff_hot, and the nominal part sat at 250 kHz from 1 to 3 C at tt
+   (doc/failures/kalvin_tick-fref4-beat.md, doc/lockin.md).
+4. The design on this page keeps the third design's leaves, logic views and clocks, and gives
+   each ptat_gen unit one switch to each destination, with the decoding in rotator9.
