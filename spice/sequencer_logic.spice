@@ -2,8 +2,8 @@
 * whole-circuit benches. The leaves themselves are transistor-level xschem schematics
 * (scripts/draw_sequencers.py); each view here has the same ports and the same next-state
 * logic, in XSPICE digital primitives, so that a bench of the whole loop runs the rotation
-* without the leaves' 390 MOSFETs, which raise the cost of each Newton iteration 2.7 times
-* and which ngspice gets wrong at the decks' 10 ns step (doc/rotation.md).
+* without the leaves' 464 MOSFETs, which ngspice gets wrong at the decks' 10 ns step and
+* which made each Newton iteration 2.7 times as costly when they were 390 (doc/rotation.md).
 * benches/blocks/sequencers.sp holds the transistor leaves to this logic at every corner,
 * with a 0.2 ns step. The energies below are from its run at tt (`signoff sim` of the bench,
 * with rotator9's decoding gates): rotator9 0.323 uW at 1 MHz, rotator5 0.053 uW and the

@@ -33,27 +33,24 @@ The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capaci
 ## Results
 
 The figures in the first table are from `signoff run` of `signoff/kalvin_tick.toml`, run by
-`.ci/run` in a fresh clone of commit f95a875 (copies rotating), on the schematic netlists with
-ptat_core extracted from its layout. In that run signoff took no injection figure, because a
-`>` in a `let` line of the inject deck is an output redirect to ngspice and the deck stopped
-with an error after printing its figures; the injection figures below are read from that
-run's deck logs, whose windows did not run over (the test now uses `gt`). The settling row
-was missed at ss_cold and at ff_hot. ptat_gen's switches were changed after that run, and
-with them `signoff sim` of the benches reads settling at 124.5 and 98.5 us at ss_cold and
-92.0 us at ff_hot (100 us ramp), line sensitivity at 0.219 %/V, fPTAT at 278.29 kHz and
-power at 1.859 uW at tt (doc/failures/kalvin_tick-fref4-beat.md).
+`.ci/run` in a fresh clone of commit 6f1ad5c, on the schematic netlists with ptat_core
+extracted from its layout and the sequencers' logic views in the whole-loop benches. Every
+copy rotates there, and ptat_gen's units have one switch to each destination. That run missed
+the injection row at ff_hot, which stands in signoff/pending
+(doc/failures/ptat_gen-switch-injection.md); its whole `.ci/run` took about 29 minutes on
+8 cores.
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 272.75 kHz | loop, tt |
-| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.731 uW | loop, tt |
+| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.29 kHz | loop, tt |
+| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.859 uW | loop, tt |
 | Counter against VCO edges (N = 64) | 0 counts | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock flag against the edges | 0 windows | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock raised by the end | 1 | 1 | cosim, tt, ss_cold, ff_hot |
-| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 1.296 %/V | line, tt, extracted core |
-| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.078 / 0.038 % tt, 0.023 / 0.004 % ss_cold, 0.110 / 0.126 % ff_hot | inject (deck logs) |
-| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 111 / 99 us tt, 419 / 417 us ss_cold (missed), 103 / 345 us ff_hot (missed at 100 us) | settle |
-| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 56 / 31 us tt, 61 / 48 us ss_cold, 38 / 18 us ff_hot | ptat_start |
+| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.219 %/V | line, tt, extracted core |
+| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.081 / 0.070 % tt, 0.071 / 0.088 % ss_cold, 0.200 / 0.160 % ff_hot (missed) | inject |
+| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 109 / 104 us tt, 125 / 98 us ss_cold, 101 / 92 us ff_hot | settle |
+| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 56 / 31 us tt, 61 / 47 us ss_cold, 38 / 18 us ff_hot | ptat_start |
 | OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
 | Sequencer leaves against their logic views | 0 us | 0 at tt, ss_cold, ff_hot | sequencers (project's row) |
 | CS1:CS2 against 14:6, extracted | ≤ 1 % | 0.62 % tt, 0.54 % ss_cold, 0.70 % ff_hot | caps (signoff/ptat_core.toml) |
@@ -61,13 +58,14 @@ power at 1.859 uW at tt (doc/failures/kalvin_tick-fref4-beat.md).
 | Trimmed and untrimmed error, model agreement | | not built | model, agreement |
 | Counter bench, reset test, flow slack and violations | | not built | counter, flow |
 
-The injection figure is printed for two phases of the square wave, and the two differ by 0.016
+The injection figure is printed for two phases of the square wave, and the two differ by 0.011
 to 0.040 %, which is the figure's own resolution (the beat between fREF and fPTAT). The
-four-switch rotation of that run cost the line row most of its margin (1.296 %/V against
-0.113 %/V with static copies, commit d1f1cf5), because the charge that rotator9's steps moved
-at the IPTAT/4 copy grew with the select lines' swing, which is VDD. The power row's 1.2 uW stretch is missed
-with the rotation (the sequencers draw 0.28 uW at tt). ptat_core passes DRC (KLayout and
-Magic), LVS and extraction, and its planted fault (one CS1 unit unwired) is caught by LVS.
+first rotation that landed (commit f95a875, a tree of four switches per ptat_gen unit) read
+1.296 %/V on the line row and missed the settling row at ss_cold and ff_hot, because its steps
+moved charge at the IPTAT/4 copy and pulled fPTAT onto fREF/4
+(doc/failures/kalvin_tick-fref4-beat.md). The power row's 1.2 uW stretch is missed with the
+rotation (the sequencer leaves draw 0.40 uW at tt). ptat_core passes DRC (KLayout and Magic),
+LVS and extraction, and its planted fault (one CS1 unit unwired) is caught by LVS.
 
 These sweeps ran outside CI, with their records in doc/:
 
@@ -85,8 +83,9 @@ These sweeps ran outside CI, with their records in doc/:
 
 Every copy between IPTAT and the comparator now rotates (doc/rotation.md). The mismatch,
 copy-ratio, crossing and lock-in records above were made on earlier designs, as each says; the
-present ptat_gen switches (one per destination, decoded in rotator9) have run only the
-benches named in doc/failures/kalvin_tick-fref4-beat.md and CI. The sequencers are
+present ptat_gen switches (one per destination, decoded in rotator9) have run only CI, the
+benches named in doc/failures/kalvin_tick-fref4-beat.md and the short lock-in run in
+doc/lockin.md. The sequencers are
 transistor-level leaves; the whole-loop benches run their logic views
 (`spice/sequencer_logic.spice`), and `benches/blocks/sequencers.sp` holds the leaves to those
 views at every corner, because ngspice computes the leaves wrongly at the decks' 10 ns step and
@@ -135,10 +134,10 @@ and SIGNOFF OPEN means that everything that failed is on the pending list), ngsp
 and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Python 3 and GNU make, and the
 sky130A kit under `$PDK_ROOT`. `make picture` redraws `doc/ptat_core_layout.png` with KLayout.
 
-One whole-loop run of the loop deck (480 us) took about 3 CPU minutes at tt on this machine
-(one thread, 10 ns time step), and the inject bench, with its three transients, about 10 minutes
-at ss_cold. The whole of `.ci/run` of commit d1f1cf5 took about 20 minutes of wall time on 8
-cores, while other runs loaded the machine, and the inject bench sets its length.
+In CI's run of commit 6f1ad5c, with the sequencers' logic views and eight runs at a time, a
+loop run took about 9 minutes of wall time at tt, the inject bench (one 930 us run) about 18
+to 19 minutes and the line bench about 18 minutes. The whole of `.ci/run` took about 29
+minutes on 8 cores, and the inject and line benches set its length.
 
 ## Layout of the tree
 

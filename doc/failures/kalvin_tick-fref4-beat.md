@@ -13,7 +13,8 @@ of 250 kHz.
 We looked for the path with hand-edited copies of f95a875 in scratch worktrees, running the
 settle deck at ss_cold with the 10 us ramp (`signoff sim signoff/kalvin_tick.toml settle
 --corner ss_cold --at ramp_us=10`). The figure is the peak-to-peak spread of fPTAT, each
-value a mean over 10 periods, from 200 us to the end of the run.
+value a mean over 10 periods, from 200 us to the end of the run, worked out in a Python
+session from the deck's settle.txt (not a committed script).
 
 | Variant | Mean fPTAT (kHz) | Spread, peak to peak |
 |---|---|---|
@@ -28,11 +29,12 @@ value a mean over 10 periods, from 200 us to the end of the run.
 | ota, ftoi, comparator, VCO and clkgen_ptat on a second rail filter | 252.21 | 0.88 % |
 | vbn to the VCO through 1 MΩ with 2 pF at the VCO | 251.78 | 0.96 % |
 | time step 5 ns in place of 10 ns | 252.45 | 0.87 % |
+| time step 2.5 ns | 252.25 | 0.89 % |
 
 The swing comes with rotator9, the rotation of ptat_gen's nine units on fREF. Holding it cuts
 the swing three to five times, even with fPTAT moved to 249.8 kHz, and nothing that we cut on
 the fPTAT side (the toggle, rotator5, the shared rail, the bias lines to ftoi, the OTA and the
-VCO) changes it. Halving the time step leaves it, so it is not the integration. The same
+VCO) changes it. A smaller time step leaves it, so it is not the integration. The same
 rotation makes the IPTAT/4 copy read 2.1 to 2.5 % low (doc/rotation.md), and rotator9 held
 moves fPTAT up by the same 2 %.
 
