@@ -63,10 +63,10 @@ build/tb/tick_counter_tb.vvp: rtl/tick_counter.sv tb/tick_counter_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# Bench copy of the top level for the long whole-loop benches (cosim, settle, line, inject):
+# Bench copy of the top level for the whole-loop benches (loop, cosim, settle, line, inject):
 # the sequencer leaves give way to their logic views (spice/sequencer_logic.spice), which
 # benches/blocks/sequencers.sp holds to the transistor leaves at every corner. The loop
-# bench, which judges power and fPTAT, runs the top level itself.
+# bench's power figure therefore carries the views' supply current (doc/rotation.md).
 build/bench/kalvin_tick_logic.spice: spice/kalvin_tick.spice
 	@mkdir -p $(@D)
 	sed -e 's/ \(rotator9\|rotator5\|toggle\)$$/ \1_logic/' -e 's/^\(\.subckt\|\.ends\) kalvin_tick/&_logic/' $< > $@

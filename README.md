@@ -59,7 +59,9 @@ the injection row at ff_hot, which stands in signoff/pending
 | Counter bench, reset test, flow slack and violations | | not built | counter, flow |
 
 The injection figure is printed for two phases of the square wave, and the two differ by 0.011
-to 0.040 %, which is the figure's own resolution (the beat between fREF and fPTAT). The
+to 0.040 %. A longer hand run at ff_hot (doc/failures/ptat_gen-switch-injection.md) puts the
+figure's own noise at 0.015 to 0.03 % (1σ of a 40-period window) and reads 0.156 % over 268
+periods, so the miss at ff_hot is real. The
 first rotation that landed (commit f95a875, a tree of four switches per ptat_gen unit) read
 1.296 %/V on the line row and missed the settling row at ss_cold and ff_hot, because its steps
 moved charge at the IPTAT/4 copy and pulled fPTAT onto fREF/4
@@ -71,7 +73,8 @@ These sweeps ran outside CI, with their records in doc/:
 
 | Record | Figure | Run |
 |---|---|---|
-| Trimmed error of the whole loop with mismatch, copies rotating (doc/mismatch.md) | +1.77 C at 3σ (+0.61 C mean, 0.39 C σ at 0 C; +0.10 C, 0.33 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 1d23268 (four-switch tree), extracted core, sequencers' logic views |
+| Trimmed error of the whole loop with mismatch, copies rotating, one switch per destination (doc/mismatch.md) | +1.84 C at 3σ (+1.29 C mean, 0.18 C σ at 0 C; −0.94 C, 0.15 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 079ff99 (circuit of 6f1ad5c), extracted core, sequencers' logic views |
+| Trimmed error of the whole loop with mismatch, copies rotating, four-switch tree (doc/mismatch.md) | +1.77 C at 3σ (+0.61 C mean, 0.39 C σ at 0 C; +0.10 C, 0.33 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 1d23268 (four-switch tree), extracted core, sequencers' logic views |
 | Trimmed error of the whole loop with mismatch, static copies (doc/mismatch.md) | ±5.67 C at 3σ (+1.68 C mean at 0 C, −1.20 C at 70 C) | `make mismatch`, commit 9245dbf, schematic core |
 | Copy ratios held and rotating, 20 samples at 0, 35 and 70 C (doc/rotation.md) | σ of the IPTAT/4 copy 4.56 / 4.22 / 3.96 → 0.27 / 0.24 / 0.23 %, IOUT/4 copy 3.22 / 2.98 / 2.79 → 0.090 / 0.082 / 0.077 %, comparator 2.39 / 2.14 / 1.94 → 0.32 / 0.23 / 0.27 %, core 3.24 / 3.00 / 2.81 → 0.47 / 0.43 / 0.39 %; the rotating IPTAT/4 copy's mean is −2.47 / −2.08 / −1.70 % | `signoff sim char/copy_ratios.toml copy_ratios`, 35 C after commit 1d23268, 0 and 70 C at commit f95a875 (`--at temp=0,70`) |
 | Lock-in to fREF (doc/lockin.md) | locked to 300.00 kHz from 48.75 to 50 C, up to 0.71 C off | `make lockin`, commit 1b49874 (static copies, with bias diodes since taken back); not rerun with the rotation |

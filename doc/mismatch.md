@@ -11,7 +11,55 @@ the same seed at each one.
 The reading is the plain gain trim: T = G·f − 273.15 with G = 308.15 K / f(35 C). The fixed
 conversion for the η bow is not applied here.
 
-## With the rotation
+## With the rotation, one switch per destination
+
+Command `make mismatch JOBS=5`, commit 079ff99 (the circuit of commit 6f1ad5c: extracted
+core, every copy rotating, and each ptat_gen unit with one switch to each of its three
+destinations, doc/rotation.md; the whole-loop deck runs the sequencers' logic views), 60 runs,
+none lost. The run took 102 minutes beside two or three other simulations.
+
+| Sample | fPTAT 0 C (kHz) | fPTAT 35 C (kHz) | fPTAT 70 C (kHz) | error 0 C | error 70 C |
+|---|---|---|---|---|---|
+| 1 | 256.56 | 287.81 | 319.44 | +1.54 | -1.13 |
+| 2 | 255.10 | 286.37 | 318.17 | +1.35 | -0.78 |
+| 3 | 255.54 | 286.71 | 318.22 | +1.50 | -1.14 |
+| 4 | 255.45 | 286.72 | 318.44 | +1.39 | -0.91 |
+| 5 | 254.38 | 285.75 | 317.21 | +1.17 | -1.07 |
+| 6 | 254.63 | 286.21 | 317.89 | +1.00 | -0.89 |
+| 7 | 252.83 | 284.17 | 315.87 | +1.02 | -0.62 |
+| 8 | 253.04 | 284.31 | 315.69 | +1.12 | -0.98 |
+| 9 | 254.91 | 286.32 | 318.00 | +1.19 | -0.90 |
+| 10 | 252.68 | 284.02 | 315.47 | +1.00 | -0.87 |
+| 11 | 256.43 | 287.93 | 319.55 | +1.29 | -1.16 |
+| 12 | 254.80 | 286.06 | 317.79 | +1.32 | -0.83 |
+| 13 | 254.54 | 285.75 | 317.31 | +1.35 | -0.96 |
+| 14 | 255.21 | 286.50 | 318.18 | +1.34 | -0.93 |
+| 15 | 254.64 | 285.80 | 317.49 | +1.40 | -0.84 |
+| 16 | 255.13 | 286.30 | 318.15 | +1.45 | -0.72 |
+| 17 | 254.58 | 285.87 | 317.35 | +1.27 | -1.07 |
+| 18 | 256.22 | 287.39 | 318.96 | +1.59 | -1.14 |
+| 19 | 254.99 | 286.60 | 318.36 | +1.02 | -0.85 |
+| 20 | 254.95 | 286.10 | 317.71 | +1.45 | -0.96 |
+
+| Temperature | Mean (C) | Sigma (C) | Mean − 3σ | Mean + 3σ | Least | Greatest |
+|---|---|---|---|---|---|---|
+| 0 C | +1.29 | 0.18 | +0.74 | +1.84 | +1.00 | +1.59 |
+| 70 C | -0.94 | 0.15 | -1.38 | -0.49 | -1.16 | -0.62 |
+
+35 C: fPTAT mean 286.1 kHz, σ 0.37 %. Worst 3σ bound: +1.84 C at 0 C, against ±2.5 C; the ±1.5
+C stretch is missed. The σ is about half that of the four-switch tree below (0.18 against 0.39
+C at 0 C, 0.15 against 0.33 C at 70 C), but the mean is back near the static copies' bow:
++1.29 C at 0 C and −0.94 C at 70 C, the same sign on every sample. Why the four-switch tree's
+mean was smaller was not run apart; its IPTAT/4 copy read about 2 % low, a nearly constant
+term in fPTAT, which a gain trim turns into errors of opposite sign at 0 and 70 C. What is
+left is a bow that every sample shares (the η drift of DR-6 and the plain gain trim), and the
+mismatch that the rotation leaves is ±0.55 C (0 C) and ±0.45 C (70 C) at 3σ about it. A fixed
+conversion for the bow, which this table does not apply, belongs to the model and is not
+built.
+
+No sample reads near fREF/4 at 0 C: the slowest reads 252.68 kHz there.
+
+## With the rotation, four-switch tree
 
 Command `make mismatch JOBS=7`, commit 1d23268 (extracted core, every copy rotating: the nine
 ptat_gen units on fREF, the five ftoi units and the comparator halves on fPTAT; the
@@ -19,7 +67,7 @@ whole-loop deck runs the sequencers' logic views, doc/rotation.md), 60 runs, non
 
 This is the third rotation design, whose ptat_gen units switch through a tree of four
 switches; its IPTAT/4 copy read about 2 % low on every sample. The present design, with one
-switch per destination, has not run here yet.
+switch per destination, is the table above.
 
 | Sample | fPTAT 0 C (kHz) | fPTAT 35 C (kHz) | fPTAT 70 C (kHz) | error 0 C | error 70 C |
 |---|---|---|---|---|---|
