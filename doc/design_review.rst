@@ -34,11 +34,12 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        halves on a toggle on fPTAT, with transistor-level sequencer leaves.
      - ``make mismatch`` on the whole loop with static copies (``doc/mismatch.md``):
        +1.68 C mean and 1.33 C σ at 0 C, −1.20 C and 1.39 C at 70 C, so ±5.67 C at 3σ.
-       With the rotation (commit 1d23268): +0.61 C mean and 0.39 C σ at 0 C, +0.10 C and
-       0.33 C at 70 C, so +1.77 C at 3σ against 2.5 C. The model bench with 20 samples printing each
-       copy ratio at 0, 35 and 70 C: not run yet (the model is not built); the copy-ratio
-       deck's run at 35 C only (20 samples): σ of the IPTAT/4 copy 4.22 % held, 0.24 %
-       rotating; at 0 and 70 C not run.
+       With the rotation and one switch per destination (commit 079ff99): +1.29 C mean and
+       0.18 C σ at 0 C, −0.94 C and 0.15 C at 70 C, so +1.84 C at 3σ against 2.5 C; the
+       four-switch tree before it (commit 1d23268) read +1.77 C. The copy-ratio deck, 20
+       samples at 0, 35 and 70 C (commit 4999512): σ of the IPTAT/4 copy 4.56, 4.22 and
+       3.96 % held, 0.25, 0.23 and 0.21 % rotating. The model bench that prints each copy
+       ratio and joins them: not run (the model is not built).
    * - DR-2
      - The OTA output cannot reach an nfet_01v8_lvt follower gate at ff and 70 C.
      - blocking
@@ -147,12 +148,11 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        with the transistor leaves in the loop failed there too and tripled the cost of a
        loop run; the whole-loop decks now run the leaves' logic views, and the leaves are
        held to them at 0.2 ns in ``benches/blocks/sequencers.sp``.
-     - ``make mismatch`` with the rotation (commit 1d23268): +1.77 C at 3σ, against ±5.67 C
-       static (``doc/mismatch.md``). Copy-ratio deck, 20 samples at 0, 35 and 70 C
-       (commits 1d23268 and f95a875): M1:M2 σ 3.24, 3.00 and 2.81 % held, 0.47, 0.43 and
-       0.39 % rotating. Both runs are of the four-switch tree that came before the present
-       switches; on these, only the nominal part has run (IPTAT/4 copy −0.25, −0.14 and
-       0.00 % at 0, 35 and 70 C, against −2.50, −2.08 and −1.74 % on the tree).
+     - ``make mismatch`` with the present switches (commit 079ff99): +1.84 C at 3σ, against
+       ±5.67 C static (``doc/mismatch.md``). Copy-ratio deck, 20 samples at 0, 35 and 70 C
+       (commit 4999512): M1:M2 σ 3.24, 3.00 and 2.81 % held, 0.47, 0.43 and 0.39 %
+       rotating; IPTAT/4 copy mean −0.24, −0.13 and 0.00 %, against −2.47 to −1.70 % on the
+       four-switch tree (commits 1d23268 and f95a875).
    * - DR-12
      - A comparator swap decoded from a 5-state ring splits 3 to 2 and leaves ε/5, about
        ±0.57 C at 3σ.

@@ -76,19 +76,19 @@ These sweeps ran outside CI, with their records in doc/:
 | Trimmed error of the whole loop with mismatch, copies rotating, one switch per destination (doc/mismatch.md) | +1.84 C at 3σ (+1.29 C mean, 0.18 C σ at 0 C; −0.94 C, 0.15 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 079ff99 (circuit of 6f1ad5c), extracted core, sequencers' logic views |
 | Trimmed error of the whole loop with mismatch, copies rotating, four-switch tree (doc/mismatch.md) | +1.77 C at 3σ (+0.61 C mean, 0.39 C σ at 0 C; +0.10 C, 0.33 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 1d23268 (four-switch tree), extracted core, sequencers' logic views |
 | Trimmed error of the whole loop with mismatch, static copies (doc/mismatch.md) | ±5.67 C at 3σ (+1.68 C mean at 0 C, −1.20 C at 70 C) | `make mismatch`, commit 9245dbf, schematic core |
-| Copy ratios held and rotating, 20 samples at 0, 35 and 70 C (doc/rotation.md) | σ of the IPTAT/4 copy 4.56 / 4.22 / 3.96 → 0.27 / 0.24 / 0.23 %, IOUT/4 copy 3.22 / 2.98 / 2.79 → 0.090 / 0.082 / 0.077 %, comparator 2.39 / 2.14 / 1.94 → 0.32 / 0.23 / 0.27 %, core 3.24 / 3.00 / 2.81 → 0.47 / 0.43 / 0.39 %; the rotating IPTAT/4 copy's mean is −2.47 / −2.08 / −1.70 % | `signoff sim char/copy_ratios.toml copy_ratios`, 35 C after commit 1d23268, 0 and 70 C at commit f95a875 (`--at temp=0,70`) |
+| Copy ratios held and rotating, 20 samples at 0, 35 and 70 C (doc/rotation.md) | σ of the IPTAT/4 copy 4.56 / 4.22 / 3.96 → 0.25 / 0.23 / 0.21 %, IOUT/4 copy 3.18 / 2.94 / 2.75 → 0.092 / 0.086 / 0.081 %, comparator 2.25 / 2.02 / 1.82 → 0.21 / 0.13 / 0.19 %, core 3.24 / 3.00 / 2.81 → 0.47 / 0.43 / 0.39 %; the rotating IPTAT/4 copy's mean is −0.24 / −0.13 / 0.00 % (−2.47 to −1.70 % on the four-switch tree) | `make copy-ratios`, commit 4999512 (circuit of 6f1ad5c) |
 | Lock-in to fREF (doc/lockin.md) | locked to 300.00 kHz from 48.75 to 50 C, up to 0.71 C off | `make lockin`, commit 1b49874 (static copies, with bias diodes since taken back); not rerun with the rotation |
-| Lock-in to fREF/4 with the four-switch rotation (doc/lockin.md) | 249.90 to 250.20 kHz from 1 to 3 C, a lock | `make lockin`, commit 424ce6d, stopped after the 1 to 3 C span; the present switches not swept |
+| Lock-in to fREF/4 with the present switches (doc/lockin.md) | 249.80 to 249.98 kHz from −3.5 to −2.5 C, a lock; 32 to 35 C and 46 to 50 C smooth, but they no longer reach 2/7 and 3/10 of fREF | `make lockin`, commit 4999512 (circuit of 6f1ad5c) |
+| Lock-in to fREF/4 with the four-switch rotation (doc/lockin.md) | 249.90 to 250.20 kHz from 1 to 3 C, a lock | `make lockin`, commit 424ce6d, stopped after the 1 to 3 C span |
 | Block benches at the crossings (doc/crossings.md) | every row met; three cascodes under the plan's 100 mV | `make crossings`, commit 85b7d1a (static copies; not rerun) |
 | Whole loop at the crossings (doc/crossings.md) | locks at all four, 252.0 to 318.5 kHz | `make crossings-loop`, commit d1f1cf5 (static copies; not rerun) |
 | Start-up with the presets disabled (doc/design_review.rst, DR-4) | settles after 475 us, against 300 us | `make settle-no-presets`, commit d1f1cf5 |
 | Rail filter drop, noise and area (doc/rail_filter.md) | 6.0 to 6.9 mV, 13 to 16 uV rms, 9,900 um² | see the record |
 
 Every copy between IPTAT and the comparator now rotates (doc/rotation.md). The mismatch,
-copy-ratio, crossing and lock-in records above were made on earlier designs, as each says; the
-present ptat_gen switches (one per destination, decoded in rotator9) have run only CI, the
-benches named in doc/failures/kalvin_tick-fref4-beat.md and the short lock-in run in
-doc/lockin.md. The sequencers are
+copy-ratio records and the lock-in row "with the present switches" are of the present ptat_gen switches (one per
+destination, decoded in rotator9); the crossing records and the earlier lock-in rows are of
+earlier designs, as each says. The sequencers are
 transistor-level leaves; the whole-loop benches run their logic views
 (`spice/sequencer_logic.spice`), and `benches/blocks/sequencers.sp` holds the leaves to those
 views at every corner, because ngspice computes the leaves wrongly at the decks' 10 ns step and

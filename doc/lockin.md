@@ -4,7 +4,8 @@ fPTAT passes 1/4 of fREF (250 kHz) near 2 C, 2/7 (285.7 kHz) near 33 C and 3/10 
 near 48 C at tt. A disturbance at fREF or one of its harmonics that reaches the loop can pull
 it onto such a ratio, and the reading then stays put while the temperature moves.
 `make lockin` runs the whole loop of the nominal part at tt (char/lockin.toml, loop deck with
-the extracted core) in 0.25 C steps over 1 to 3 C, 32 to 35 C and 46 to 50 C, and
+the extracted core) in 0.25 C steps over −3.5 to −1.5 C (1 to 3 C before commit 4999512),
+32 to 35 C and 46 to 50 C, and
 scripts/lockin_steps.py fits a line to each span and compares every step with the fitted
 slope.
 
@@ -87,3 +88,48 @@ Five points do not give the width of the band. The pull is not gone with the fou
 tree, and its path is not found. A part whose fPTAT passes 250 kHz
 inside 0 to 70 C (a slow or mismatched part near 0 C) reads up to about 1 C wrong there.
 
+
+## With the present switches, make lockin
+
+Command `make lockin JOBS=4` on commit 4999512 (the circuit of commit 6f1ad5c: one switch per
+destination in ptat_gen), 39 runs, none lost, with the 1/4 span moved to −3.5 to −1.5 C.
+
+| Temperature (C) | −3.5 | −3.25 | −3 | −2.75 | −2.5 | −2.25 | −2 | −1.75 | −1.5 |
+|---|---|---|---|---|---|---|---|---|---|
+| fPTAT (kHz) | 249.96 | 249.98 | 249.91 | 249.80 | 249.96 | 251.33 | 251.54 | 252.02 | 252.76 |
+
+| Temperature (C) | fPTAT (kHz) | Temperature (C) | fPTAT (kHz) |
+|---|---|---|---|
+| 32 | 282.83 | 46 | 295.40 |
+| 32.25 | 283.04 | 46.25 | 295.68 |
+| 32.5 | 283.30 | 46.5 | 295.97 |
+| 32.75 | 283.59 | 46.75 | 296.16 |
+| 33 | 283.80 | 47 | 296.34 |
+| 33.25 | 283.97 | 47.25 | 296.50 |
+| 33.5 | 284.26 | 47.5 | 296.70 |
+| 33.75 | 284.36 | 47.75 | 297.01 |
+| 34 | 284.63 | 48 | 297.24 |
+| 34.25 | 284.85 | 48.25 | 297.51 |
+| 34.5 | 285.07 | 48.5 | 297.66 |
+| 34.75 | 285.33 | 48.75 | 297.90 |
+| 35 | 285.42 | 49 | 298.12 |
+|  |  | 49.25 | 298.37 |
+|  |  | 49.5 | 298.58 |
+|  |  | 49.75 | 298.81 |
+|  |  | 50 | 299.03 |
+
+| Span | Slope (%/C) | Least step over slope | Greatest step over slope | Largest residual (C) |
+|---|---|---|---|---|
+| −3.5 to −1.5 C | 0.589 | −0.30 | 3.71 | 0.57 |
+| 32 to 35 C | 0.308 | 0.41 | 1.33 | 0.09 |
+| 46 to 50 C | 0.302 | 0.70 | 1.35 | 0.09 |
+
+From −3.5 to −2.5 C fPTAT sits at 249.80 to 249.98 kHz, and then rises 1.37 kHz in one step:
+the loop is locked to fREF/4 over at least 1 C, and the lock's lower end is below the span.
+The span's fitted slope (0.59 %/C) is inflated by that step and is not the loop's. The other
+two spans rise smoothly, but on this circuit they no longer cover their ratios: fPTAT reaches
+2/7 of fREF (285.71 kHz) just above 35 C and 3/10 (300 kHz) near 51 C, so neither ratio is
+tested by this run. The spans must move to about 34 to 37 C and 49 to 53 C for the next run.
+At 0 C the mismatch run's slowest sample read 252.68 kHz (doc/mismatch.md), 2.7 kHz above the
+band; a slow corner or a −3σ sample reaching 250 kHz inside 0 to 70 C would read up to about
+1 C wrong there. The path of the pull is not found (pending lockin_dead_band).

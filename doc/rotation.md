@@ -122,7 +122,19 @@ commit adding rotator9's decoding gates, nominal part only:
 | settle, ss_cold 10 / 100 us ramp, ff_hot 100 us, tt 10 us | 124.5 / 98.5 us, 92.0 us, 109.5 us |
 | sequencers, tt / ss_cold / ff_hot | 0 us against the logic views; 0.40 / 0.31 / 0.80 uW |
 
-`make mismatch` and the copy-ratio runs with mismatch have not run on them yet. The loop's
+With mismatch, on the same circuit (make mismatch on commit 079ff99, make copy-ratios on
+4999512; both carry the circuit of 6f1ad5c):
+
+| Run | Figure |
+|---|---|
+| `make mismatch JOBS=5` (doc/mismatch.md), 20 samples at 0, 35 and 70 C, 35 C gain trim | +1.84 C at 3σ at 0 C (mean +1.29, σ 0.18 C), −1.38 C at 70 C (mean −0.94, σ 0.15 C); 35 C fPTAT σ 0.37 % |
+| `make copy-ratios JOBS=2`, 20 samples at 0 / 35 / 70 C, σ held → rotating | core 3.24 / 3.00 / 2.81 → 0.47 / 0.43 / 0.39 %; IPTAT/4 copy 4.56 / 4.22 / 3.96 → 0.25 / 0.23 / 0.21 % (mean −0.24 / −0.13 / 0.00 %); comparator 2.25 / 2.02 / 1.82 → 0.21 / 0.13 / 0.19 % (mean +0.17 / +0.20 / +0.24 %); IOUT/4 copy 3.18 / 2.94 / 2.75 → 0.092 / 0.086 / 0.081 % |
+
+The rotating σ of every copy is close to the four-switch tree's below, and the IPTAT/4 copy's
+mean is now within 0.25 % of its ratio at every temperature, against −2.47 to −1.70 % on the
+tree. The model that would turn these ratios into a temperature error is not built.
+
+The loop's
 power figure carries the logic views' supply current, which each view draws as 2 ns pulses on
 its output edges, and the deck's 10 ns step integrates those coarsely: the same circuit read
 1.859 uW in the loop bench above and 2.19 uW in a run of the same deck at 27 C through

@@ -7,7 +7,8 @@ phases of the square wave, against 0.15 %. The four-switch tree before it read 0
 0.126 %. tt (0.081 and 0.070 %) and ss_cold (0.071 and 0.088 %) stay under the limit. In
 both phases the injected fPTAT runs fast, by 0.63 and 0.51 kHz on 315.41 kHz.
 
-The cause is not found, and the row stays in signoff/pending. What has been run follows.
+The row stays in signoff/pending. The runs below point at leakage through the rotation's off
+switches at ff and 70 C, which is not fixed yet.
 
 ## The figure's own noise at ff_hot
 
@@ -40,14 +41,41 @@ ptat_gen copy static.
 | all three sequencers on vdd_core | 0.201 % |
 | all three sequencers on the deck's clean 1.98 V source | 0.268 % |
 | rotator9 alone on that clean source | 0.345 % |
+| all three sequencers on a clean source at 1.98 V, 1.93 V from the start of the injection (the pin's mean there) | 0.467 % |
 
 Halving the ripple on vdd_core took off only 0.014 %, so the rail filter's attenuation is not
-the lever. Moving the sequencers onto vdd_core loads it with their edges at fREF and fPTAT,
-and that made it worse. The last two rows are confounded: the square wave runs from 0 to
-−100 mV, so the pin's mean falls by 50 mV under injection, and a clean 1.98 V source puts the
-sequencers' outputs (the switches' off level) 50 mV above the blocks' rail for the injected
-part only. That they moved fPTAT by a further 0.1 to 0.2 % shows that the charge of the
-switch steps depends strongly on the off level against vdd_core, which the nominal copy-ratio
-deck has not measured. Not run yet: the sequencers on a clean source at the pin's mean level
-under injection, and the copy-ratio deck with the sequencers' rail offset from vdd_core by a
-few tens of millivolts, which would give that dependence directly.
+the lever. Moving the sequencers onto vdd_core, which then carries their edge currents at
+fREF and fPTAT, made it worse. The square wave runs from 0 to −100 mV, so the pin's mean falls
+by 50 mV under injection: a clean 1.98 V source puts the sequencers' outputs (the switches'
+off level) 50 mV above the blocks' rail for the injected part only, and the last row takes the
+clean source down with the pin's mean. With the off level clean, then, fPTAT under injection
+rises by about 0.2 % for every 50 mV that the off level comes down (0.268 to 0.467 %).
+
+## The off switches leak at ff_hot
+
+The copy-ratio deck with the three sequencers on a rail 50 mV above, then 50 mV below, the
+blocks' rail (hand-edited copies of benches/blocks/copy_ratios.sp, nominal part,
+`signoff sim char/copy_ratios.toml copy_ratios --samples 0` on commit 4999512, with an ff_hot
+corner added to an uncommitted copy of the configuration for the second pair):
+
+| Rotating copy error | tt, 35 C: +50 / 0 / −50 mV | ff_hot, 70 C: +50 / 0 / −50 mV |
+|---|---|---|
+| IPTAT/4 copy | −0.148 / −0.139 / −0.134 % | +0.346 / +0.468 / +0.597 % |
+| core, M1 over M2 | +0.264 / +0.268 / +0.274 % | +1.050 / +1.123 / +1.205 % |
+| IOUT/4 copy | +0.093 / +0.090 / +0.097 % | +0.489 / +0.515 / +0.563 % |
+| comparator | +0.157 / +0.156 / +0.155 % | +0.212 / +0.207 / +0.214 % |
+
+At tt the off level does not matter. At ff and 70 C every rotated copy but the comparator's
+is off by 0.5 to 1.1 % even at the nominal level, and each moves by about 0.12 %
+(IPTAT/4) for 50 mV of off level, more on the way down than on the way up, and held copies
+move too (IPTAT/4 held +0.750 / +0.763 / +0.808 %). That is the signature of subthreshold
+leakage through the off switches (pfet_01v8, L = 0.15 um), though no run has probed their
+current yet: such leakage grows exponentially as the gate
+comes down towards the source, so a square wave on the gates, which follow the pin, raises its
+mean, and the rotation's copies carry that into fPTAT. The four-switch tree had two off switches
+in series on most unused paths, which may be why it read less at ff_hot (not run apart).
+
+Not done yet, for the next change of ptat_gen and ftoi: switches that leak less at ff_hot
+(pfet_01v8_hvt, or a longer L, checked against the charge per step that doc/rotation.md
+measures), then the inject deck at ff_hot and the copy-ratio deck at ff_hot again. The copy
+errors at ff_hot also belong in the model's parameters.
