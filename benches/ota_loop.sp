@@ -106,5 +106,9 @@ echo "fptat_khz = $&fptat_khz"
 echo "loop_dc_gain_db = $&dc_gain_db"
 echo "ugf_khz = $&ugf_khz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* run time: ngspice gives elapsed seconds here, which are the CPU seconds of a run with a core
+* of its own
+rusage time
 .endc
 .end

@@ -31,5 +31,9 @@ let cs_ratio = cs1 / cs2
 let cs_ratio_error_pct = abs(cs_ratio / (14 / 6) - 1) * 100
 
 print cs1_pf cs2_pf cs_ratio cs_ratio_error_pct
+
+* run time: ngspice gives elapsed seconds here, which are the CPU seconds of a run with a core
+* of its own
+rusage time
 .endc
 .end

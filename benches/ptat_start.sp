@@ -129,5 +129,9 @@ let ut = 1.380649e-23*tk/1.602176634e-19
 let eta = vs2/(ut*ln(8))
 let iptat_na = final*1e9
 print start_us eta iptat_na
+
+* run time: ngspice gives elapsed seconds here, which are the CPU seconds of a run with a core
+* of its own
+rusage time
 .endc
 .end

@@ -183,5 +183,9 @@ let toggle_power_uw = -it * $vhv * 1e6
 let rotator5_power_uw = -i5 * $vhv * 1e6
 let sequencer_power_uw = rotator9_power_uw + toggle_power_uw + rotator5_power_uw
 print sequence_mismatch_us sequencer_power_uw rotator9_power_uw toggle_power_uw rotator5_power_uw
+
+* run time: ngspice gives elapsed seconds here, which are the CPU seconds of a run with a core
+* of its own
+rusage time
 .endc
 .end
