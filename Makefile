@@ -16,7 +16,7 @@ SHELL := /bin/bash
 # simulations run at once by the sweeps below, which are too long for CI and are recorded in doc/
 JOBS ?= 4
 
-.PHONY: all netlist layout picture cosim sim test unit signoff pending mismatch copy-ratios lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
+.PHONY: all netlist layout picture cosim sim test unit signoff pending run-times mismatch copy-ratios lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
 
 all: netlist layout cosim build/bench/kalvin_tick_logic.spice
 
@@ -121,6 +121,15 @@ lockin: all
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# analysis minutes of each bench in the last signoff run, from the time every deck prints
+run-times:
+	@find build/signoff/kalvin_tick -name run.log | sort | xargs grep -H 'Total analysis time' \
+		| sed -e 's|^build/signoff/kalvin_tick/||' -e 's|/[^/]*/run.log:.*= *| |' \
+		| awk '{ minutes[$$1] += $$2 / 60; runs[$$1]++; if ($$2 / 60 > longest[$$1]) longest[$$1] = $$2 / 60 } \
+			END { printf "%-40s %5s %9s %9s\n", "bench", "runs", "minutes", "longest"; \
+				for (bench in minutes) { printf "%-40s %5d %9.1f %9.1f\n", bench, runs[bench], minutes[bench], longest[bench]; all += minutes[bench] } \
+				printf "%-40s %5s %9.1f\n", "all", "", all }'
 
 test: all unit signoff pending
 

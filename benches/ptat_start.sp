@@ -1,6 +1,9 @@
 * ptat_gen start-up from a supply ramp
 .include spice/sequencer_logic.spice
 
+* KLU: about 10 % less CPU than Sparse 1.3 here, figures within their noise
+.option klu
+
 .csparam ramp = {ramp_us}
 .csparam vsupply = {vdd}
 .csparam fclk = {fref}

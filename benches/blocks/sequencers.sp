@@ -16,6 +16,8 @@
 
 .include spice/sequencer_logic.spice
 .option method=gear
+* KLU: about 15 % less CPU than Sparse 1.3 here, with the same figures at tt
+.option klu
 
 * supply: a 1 us ramp; each leaf has a source of its own, for its power
 vdd vdd 0 pwl(0 0 1u {vdd})
