@@ -88,13 +88,14 @@ switched capacitor loses that time from 1.8 us phases.
 
 ngspice computes these latches wrongly at times with the 10 ns step of the whole-loop decks,
 and even at 1 ns; with a 0.2 ns step and Gear integration it computed them right
-(doc/failures/rotator_coarse-step.md). A loop run with the transistor leaves also took 11.9 CPU minutes against 3.7
+(doc/failures/rotator_coarse-step.md), and a 0.5 ns step gives the same figures at every
+corner. A loop run with the transistor leaves also took 11.9 CPU minutes against 3.7
 without them, because the 390 MOSFETs of the leaves, each with three body nodes in the
 kit's model, raise the cost of a Newton iteration 2.7 times; CI would not fit in 30 minutes.
 So the work is split:
 
 - benches/blocks/sequencers.sp runs the three transistor leaves, with their line and
-  switch-gate loads, on clkgen and clkgen_ptat, at 0.2 ns with Gear integration, beside
+  switch-gate loads, on clkgen and clkgen_ptat, at 0.5 ns with Gear integration, beside
   their logic views on the same phases and start, and prints the time in which any output
   differs from its view (row sequencer_logic, at most 0) and each leaf's power.
 - spice/sequencer_logic.spice holds the logic views: the same ports and next-state logic in
