@@ -6,8 +6,8 @@
 * which made each Newton iteration 2.7 times as costly when they were 390 (doc/rotation.md).
 * benches/blocks/sequencers.sp holds the transistor leaves to this logic at every corner,
 * with a 0.5 ns step. The energies below are from its run at tt (`signoff sim` of the bench,
-* with rotator9's decoding gates, at a 0.2 ns step then): rotator9 0.323 uW at 1 MHz, rotator5 0.053 uW and the
-* toggle 0.023 uW at 280 kHz.
+* with rotator9's decoding gates, at a 0.2 ns step then): rotator9 0.323 uW at 1 MHz,
+* rotator5 0.053 uW and the toggle 0.023 uW at 280 kHz.
 *
 * A view powers up in its first state; a transistor leaf powers up in any state, and start
 * brings it there within one cycle. What a view models coarsely: the supply current, which
