@@ -21,10 +21,10 @@ vlevel level 0 {vdd / 2}
 .control
 set num_threads=1
 save fptat_pin vdd_pin vsupply#branch level vref_src xdut.x xdut.cs2 xdut.phi1f xdut.phi2f
-tran 10n 480u
+tran 10n 430u
 
 * mean frequency over 40 periods after settling (the loop settles in about 150 us); the run
-* is long enough for 40 periods at 200 kHz, below a slow part at 0 C
+* is long enough for 40 periods at 225 kHz, below a slow part at 0 C
 meas tran t_first when v(fptat_pin)=v(level) rise=1 from=250u
 meas tran t_last when v(fptat_pin)=v(level) rise=41 from=250u
 let fptat_khz = 40 / (t_last - t_first) / 1e3
