@@ -4,6 +4,8 @@
 Reads a wrdata file (one time column, named vectors) with the columns fptat, supply and any
 slow nodes, and prints settle_us, the tail time constant of the frequency error and the time
 at which each slow node reaches its final value, all from the moment the supply reaches 1.62 V.
+The final frequency is taken over the last periods of the run, and those must all follow the
+last sample outside the band.
 """
 
 import argparse
@@ -92,6 +94,12 @@ def settle(columns, fptat, supply, nodes, average, band_pct, final_periods):
     for moment, error in samples:
         if abs(error) > band:
             last_outside = moment
+    # The final value must come from periods after the last one outside the band; a run cut
+    # shorter than that would judge fPTAT against a value that it had not yet reached.
+    if edges[-1 - final_periods] < last_outside:
+        raise SettleError(f"fPTAT is outside the band until {(last_outside - start) * 1e6:.1f} us, "
+                          f"within the last {final_periods} periods that give its final value: "
+                          "the run is too short")
     figures = {
         "settle_us": (last_outside - start) * 1e6,
         "fptat_final_khz": final / 1e3,

@@ -53,6 +53,12 @@ class SettleCheckTest(unittest.TestCase):
             self.assertEqual(figures, {}, name)
             self.assertIn("settle_check:", errors)
 
+    def test_run_too_short_for_its_final_value(self):
+        status, figures, errors = run("settle_short.txt")
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+        self.assertIn("too short", errors)
+
 
 if __name__ == "__main__":
     unittest.main()

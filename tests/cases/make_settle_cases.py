@@ -17,10 +17,10 @@ def frequency(moment, sign):
     return FINAL_HZ * (1 + sign * 0.1 * math.exp(-(moment - RAMP_END) / TAU))
 
 
-def write_case(name, sign=1, drop_supply=False, garble=False):
+def write_case(name, sign=1, drop_supply=False, garble=False, run_end=RUN_END):
     rows = []
     moment = 0.0
-    while moment < RUN_END:
+    while moment < run_end:
         period = 1 / frequency(moment, sign)
         supply = min(1.62, 1.62 * moment / RAMP_END) if moment < RAMP_END else 1.62
         # a slow node settling with the same time constant from 0.6 V to 0.5 V
@@ -44,6 +44,8 @@ def main():
     write_case("settle_from_below.txt", sign=-1)
     write_case("settle_no_supply.txt", drop_supply=True)
     write_case("settle_garbled.txt", garble=True)
+    # ends 130 us after the ramp: the 20 final periods (71 us) begin before the band is reached
+    write_case("settle_short.txt", run_end=140e-6)
 
 
 if __name__ == "__main__":
