@@ -15,9 +15,9 @@ rsupply vdd_src vdd_pin 1
 * fREF, VREF and the counter's clock input
 .include benches/node_side.inc
 
-* run to 380 us after VDD reaches 1.62 V: the 300 us limit, then the 20 periods of the final
-* value (78 us at ss_cold's 256 kHz)
-.tran 10n {ramp_us * 1u * 1.62 / vdd + 380u}
+* run to 390 us after VDD reaches 1.62 V: the 300 us limit, then the 20 periods of the final
+* value (78 us at ss_cold's 256 kHz, 90 us at 222 kHz)
+.tran 10n {ramp_us * 1u * 1.62 / vdd + 390u}
 
 .control
 set num_threads=1
