@@ -146,7 +146,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("vcd")
     parser.add_argument("--window", type=int, required=True, help="clk_ref cycles per window")
-    parser.add_argument("--list", action="store_true", help="print every window")
     arguments = parser.parse_args(argv)
     try:
         changes = read_vcd(arguments.vcd)
