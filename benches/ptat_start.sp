@@ -1,8 +1,8 @@
 * ptat_gen start-up from a supply ramp
 .include spice/sequencer_logic.spice
 
-* KLU: about 10 % less CPU than Sparse 1.3 here, figures within their noise
-.option klu
+* Sparse 1.3, not KLU: with KLU the run at ff_hot had not finished after three times its
+* usual CPU time
 
 .csparam ramp = {ramp_us}
 .csparam vsupply = {vdd}
