@@ -1,8 +1,8 @@
 * ptat_gen start-up from a supply ramp
 .include spice/sequencer_logic.spice
 
-* Sparse 1.3, not KLU: with KLU the run at ff_hot had not finished after three times its
-* usual CPU time
+* Sparse 1.3, not KLU: with KLU the runs at ff_hot had not finished after 5 minutes, where
+* Sparse 1.3 takes under 2
 
 .csparam ramp = {ramp_us}
 .csparam vsupply = {vdd}
