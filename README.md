@@ -33,23 +33,23 @@ The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capaci
 ## Results
 
 The figures in the first table are from `signoff run` of `signoff/kalvin_tick.toml`, run by
-`.ci/run` in a fresh clone of commit 6f1ad5c, on the schematic netlists with ptat_core
+`.ci/run` in a fresh clone of commit 5bdf318, on the schematic netlists with ptat_core
 extracted from its layout and the sequencers' logic views in the whole-loop benches. Every
 copy rotates there, and ptat_gen's units have one switch to each destination. That run missed
 the injection row at ff_hot, which stands in signoff/pending
-(doc/failures/ptat_gen-switch-injection.md); its whole `.ci/run` took about 29 minutes on
-8 cores.
+(doc/failures/ptat_gen-switch-injection.md); its whole `.ci/run` took 21.6 minutes and
+147.5 CPU minutes on 8 cores (doc/ci_time.md).
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.29 kHz | loop, tt |
-| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.859 uW | loop, tt |
+| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.34 kHz | loop, tt |
+| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.879 uW | loop, tt |
 | Counter against VCO edges (N = 64) | 0 counts | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock flag against the edges | 0 windows | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock raised by the end | 1 | 1 | cosim, tt, ss_cold, ff_hot |
-| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.219 %/V | line, tt, extracted core |
-| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.081 / 0.070 % tt, 0.071 / 0.088 % ss_cold, 0.200 / 0.160 % ff_hot (missed) | inject |
-| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 109 / 104 us tt, 125 / 98 us ss_cold, 101 / 92 us ff_hot | settle |
+| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.359 %/V | line, tt, extracted core |
+| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.061 / 0.047 % tt, 0.104 / 0.121 % ss_cold, 0.203 / 0.152 % ff_hot (missed) | inject |
+| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 109 / 100 us tt, 124 / 102 us ss_cold, 101 / 95 us ff_hot | settle |
 | PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 56 / 31 us tt, 61 / 47 us ss_cold, 38 / 18 us ff_hot | ptat_start |
 | OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
 | Sequencer leaves against their logic views | 0 us | 0 at tt, ss_cold, ff_hot | sequencers (project's row) |
@@ -58,8 +58,8 @@ the injection row at ff_hot, which stands in signoff/pending
 | Trimmed and untrimmed error, model agreement | | not built | model, agreement |
 | Counter bench, reset test, flow slack and violations | | not built | counter, flow |
 
-The injection figure is printed for two phases of the square wave, and the two differ by 0.011
-to 0.040 %. A longer hand run at ff_hot (doc/failures/ptat_gen-switch-injection.md) puts the
+The injection figure is printed for two phases of the square wave, and the two differ by 0.015
+to 0.050 %. A longer hand run at ff_hot (doc/failures/ptat_gen-switch-injection.md) puts the
 figure's own noise at 0.015 to 0.03 % (1σ of a 40-period window) and reads 0.156 % over 268
 periods, so the miss at ff_hot is real. The
 first rotation that landed (commit f95a875, a tree of four switches per ptat_gen unit) read
@@ -67,7 +67,9 @@ first rotation that landed (commit f95a875, a tree of four switches per ptat_gen
 moved charge at the IPTAT/4 copy and pulled fPTAT onto fREF/4
 (doc/failures/kalvin_tick-fref4-beat.md). The power row's 1.2 uW stretch is missed with the
 rotation (the sequencer leaves draw 0.40 uW at tt). ptat_core passes DRC (KLayout and Magic),
-LVS and extraction, and its planted fault (one CS1 unit unwired) is caught by LVS.
+LVS and extraction, and its planted fault (one CS1 unit unwired) is caught by LVS. The line
+figure carries 0.11 %/V (1σ) of its own: the 30-period windows of one run, taken in pairs,
+read 0.006 to 0.54 %/V, and the runs of commits ee2e24c and 5bdf318 read 0.219 and 0.359 %/V.
 
 These sweeps ran outside CI, with their records in doc/:
 
@@ -137,10 +139,13 @@ and SIGNOFF OPEN means that everything that failed is on the pending list), ngsp
 and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Python 3 and GNU make, and the
 sky130A kit under `$PDK_ROOT`. `make picture` redraws `doc/ptat_core_layout.png` with KLayout.
 
-In CI's run of commit 6f1ad5c, with the sequencers' logic views and eight runs at a time, a
-loop run took about 9 minutes of wall time at tt, the inject bench (one 930 us run) about 18
-to 19 minutes and the line bench about 18 minutes. The whole of `.ci/run` took about 29
-minutes on 8 cores, and the inject and line benches set its length.
+`.ci/run` prints its wall and CPU minutes last, and `make run-times` each bench's minutes from
+the time that every deck prints. In CI of commit 5bdf318, eight runs at a time on 8 cores, the
+inject bench took 44.2 minutes over its three runs (the longest 15.3), settle 42.1 over six,
+cosim 26.3 over three, ptat_start 10.9, line 9.4, the sequencer bench 9.1 and loop 7.5. The
+whole run took 21.6 minutes and 147.5 CPU minutes, against the project's aim of 20 minutes and
+110 CPU minutes; about 40 % of each whole-loop run is the cost of the logic views'
+event-driven instances (doc/ci_time.md).
 
 ## Layout of the tree
 
@@ -158,7 +163,7 @@ minutes on 8 cores, and the inject and line benches set its length.
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `char/` | characterisation configurations run by make targets, outside CI |
-| `doc/` | design review, the rotation of the current copies (`doc/rotation.md`), the core's layout note, corner crossings, rail filter, and a note on each design failure met so far (`doc/failures/`) |
+| `doc/` | design review, the rotation of the current copies (`doc/rotation.md`), the core's layout note, corner crossings, rail filter, CI's time (`doc/ci_time.md`), and a note on each design failure met so far (`doc/failures/`) |
 
 ## Counter and trim
 

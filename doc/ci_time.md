@@ -1,0 +1,135 @@
+# CI time
+
+Almost all of CI's CPU goes to whole-loop transients: the inject, settle, cosim, line and
+loop benches, 14 runs of the whole circuit at its 10 ns largest step. The rest (netlists,
+Magic, the unit tests, ptat_core's DRC, LVS and extraction, the OTA loop, the sequencer leaves
+and the PTAT start-up) takes about 15 CPU minutes. The project's aim is at most 110 CPU
+minutes and 20 minutes on 8 cores, so that a 2-core machine finishes well inside CI's
+120 minutes and the model's runs can still be added within 150 CPU minutes.
+
+`.ci/run` prints its wall and CPU minutes on its last line, and `make run-times` prints each
+bench's minutes from the time that every deck prints (`rusage time`). ngspice gives elapsed
+seconds there, not CPU seconds, so those equal the CPU time of a run only while each run has a
+core of its own, as in CI, where signoff runs eight at a time on 8 cores.
+
+## Where the time goes
+
+A whole-loop run costs about 1 CPU second per simulated microsecond. A hand run of the loop
+netlist at tt (commit 3d36c4b, 200 us, KLU) takes 250 time points a microsecond once locked,
+and about 150 of them fall within 50 ns of an fREF edge, where the clock generators, the
+rotated switches and the sequencers' logic views all move. The 10 ns largest step stays,
+because 20 ns gave false VCO phase hits at ss_cold
+(doc/failures/kalvin_tick-ss-cold-phase-hits.md).
+
+About 40 % of those points come from the logic views, and not from the switching they drive.
+Hand runs of the same netlist, time points per microsecond from 60 to 120 us, once locked:
+
+| Sequencers in the netlist | Time points per us |
+|---|---|
+| logic views (as in the benches) | 252 to 253 |
+| static levels from B sources, plus two adc_bridges on the clock phases | 235 to 248 |
+| static levels from B sources, plus two adc_bridges on a DC level | 238 to 242 |
+| static levels from B sources, no event-driven instance | 149 to 150 |
+
+So the presence of any XSPICE event-driven instance adds the points, whatever it senses. A
+10 kohm, 1 pF RC and one MOSFET driven by a pulse source show the same thing on a small
+scale: one adc_bridge on a DC level adds 12 % more time points, all of them at the pulse's
+breakpoints.
+No option changed it (the gates' delays, the bridges' thresholds, trtol, minbreak and itl4
+left the count of time points unchanged to the last digit). A view of the sequencers that
+needs no event-driven instance would take about a third off every whole-loop run, and the
+views are due to be redone with the leaves' edge order and delays in any case.
+
+## What was changed
+
+Each change was run at tt (inject at every corner) against the figures before it; the table
+after this one compares the first and the last.
+
+| Change | CPU effect | Runs |
+|---|---|---|
+| KLU in every whole-loop deck and the sequencer bench | −12 % on the loop deck, −15 % on the sequencer bench | `signoff sim` of loop and sequencers at tt on 3d36c4b; sequencers also at ss_cold and ff_hot |
+| Sequencer bench at a 0.5 ns step, not 0.2 ns | −57 %; mismatch 0 at every corner, power within 0.6 % | `signoff sim` of sequencers at tt, ss_cold and ff_hot on an experimental copy of the deck |
+| Loop deck ends at 430 us, not 480 us | −21 %; the same figures to the last digit | `signoff sim` of loop at tt on dff6c31 |
+| Settle ends 390 us after VDD reaches 1.62 V, not 420 us after the ramp, and settle_check refuses a run whose final periods are not settled | −12 % | `signoff sim` of settle at three corners on the settle branch, 380 us |
+| Line measured from 180 us at 1.62 V and 100 us after the step to 1.98 V, 535 us in place of 1040 us | −48 % | `signoff sim` of line at tt on e4a9a07 |
+| Inject in 745 us, not 930 us: clean from 180 us, the square wave from 350 us, its second phase from 570 us | −20 % of simulated time; its runs cost more per microsecond than the others, because every edge of the square wave is a breakpoint | `signoff sim` of inject at three corners on 2772c19 |
+| ptat_start stays on Sparse 1.3 | with KLU its ff_hot runs had not finished after 5 minutes (CI of 2772c19), where Sparse 1.3 takes under 2 | `signoff sim` of ptat_start at ff_hot, both solvers |
+
+Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt unless said:
+
+- Device bypass (`.option bypass=1`): −29 % CPU, but fPTAT read 281.74 kHz against 278.34 in
+  a whole loop run, outside every noise figure below.
+- A looser charge tolerance (chgtol 1e-13 and 3e-14): 32 % and 16 % fewer time points, but
+  the charge on the femtofarad nodes of the switches sits under that tolerance, and those
+  charges set the injection figure, so the accuracy loss cannot be bounded without a long
+  comparison at every corner.
+- reltol 2e-3 (−21 % time points), for the same reason.
+- Gear integration in the whole loop: 20 % more CPU.
+- fREF from a B source with the same 5 ns ramps and no breakpoints: 10 % fewer time points and
+  no CPU saved.
+- The inject bench as two runs side by side from power-up (clean, and injected in two phases):
+  the longest run falls from 15 to 10 minutes, but the power-up is paid twice and the CPU only
+  fell 5 %, against 20 % for the single 745 us run.
+- The cosim run stopped after its last complete window by a latch and a `stop when`: 4.7 % of
+  that bench for two more event-driven instances and a stop condition.
+- The line bench as two runs from power-up: about 10 % more CPU than the single 535 us run.
+
+## Figures before and after
+
+Before: `signoff sim` of each bench at commit ee2e24c, run by hand today, eight or ten runs at
+once (fPTAT from the loop deck, CPU seconds from /usr/bin/time). After: CI of commit 5bdf318 in
+a fresh clone (`.ci/run` with an empty HOME, alone on 8 cores). All are the extracted core with
+the sequencers' logic views in the whole-loop benches.
+
+| Figure | Before | After | Noise of the figure |
+|---|---|---|---|
+| fPTAT at tt (kHz) | 278.29 | 278.34 | 0.007 % (1σ) between 40-period windows once locked; two power-up paths end 0.03 % apart |
+| Power at tt (uW) | 1.859 | 1.879 | the views draw their current as 2 ns pulses; two runs of one circuit once read 1.859 and 2.19 |
+| Line sensitivity (%/V) | 0.219 | 0.359 | 0.11 %/V (1σ) over every pair of settled 30-period windows of the 1040 us run (mean 0.27) |
+| Inject at tt, phases A / B (%) | 0.070 / 0.081 | 0.061 / 0.047 | the two phases differ by 0.01 to 0.05 %; one 40-period window carries 0.015 to 0.03 % (1σ) |
+| Inject at ss_cold, A / B (%) | 0.071 / 0.088 (CI of 6f1ad5c) | 0.104 / 0.121 | as above |
+| Inject at ff_hot, A / B (%) | 0.160 / 0.200 | 0.152 / 0.203 | as above |
+| Settling at tt, 10 / 100 us ramp (us) | 109.5 / 104.0 | 109.5 / 100.4 | moves in steps of one fPTAT period (3.2 to 3.9 us) with the end of the run |
+| Settling at ss_cold and ff_hot (us) | 125 / 98, 101 / 92 (CI of 6f1ad5c) | 124.5 / 102.4, 101.4 / 95.2 | as above |
+| Counter, lock and locked at tt | 0, 0, 1 (7 windows) | 0, 0, 1 (7 windows) | |
+| PTAT start-up at tt (us) | 55.58 / 30.94 | 55.58 / 30.94 | |
+| Sequencer leaves against views (us), power at tt (uW) | 0, 0.3994 | 0, 0.3993 | |
+| OTA loop phase margin at tt (deg) | 67.23 | 67.23 | |
+
+KLU alone (commit 3d36c4b, hand runs) read 278.34 kHz, 1.880 uW, 0.098 %/V on the line and
+0.051 / 0.032 % of injection at tt, so the solver moves these figures about as much as a
+change of window does. The line figure of the 1040 us run over each pair of its own settled
+windows spans 0.006 to 0.54 %/V, which is why 0.098, 0.219 and 0.359 are one figure within its
+noise; its limit is 1.5 %/V.
+
+## CI's time
+
+| Run | Wall | CPU | Notes |
+|---|---|---|---|
+| CI of ee2e24c, as recorded with that commit | about 39 min | not recorded | alone on 8 cores |
+| CI of ee2e24c, loaded machine | 50.8 min | 236 min | the loop and line benches reached their time-outs |
+| CI of 2772c19 | 21.2 min | 149 min (from /usr/bin/time; the CI line printed 0.0 then) | two ptat_start runs at ff_hot stalled on KLU until their 5-minute time-out |
+| CI of 5bdf318 | 21.6 min | 147.5 min | green, SIGNOFF OPEN with the same pending rows as ee2e24c |
+
+Each bench in CI of 5bdf318 (`make run-times`, elapsed minutes of runs that each had a core):
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| inject | 3 | 44.2 | 15.3 |
+| settle | 6 | 42.1 | 7.6 |
+| cosim | 3 | 26.3 | 9.4 |
+| ptat_start | 6 | 10.9 | 2.2 |
+| line | 1 | 9.4 | 9.4 |
+| sequencers | 3 | 9.1 | 3.2 |
+| loop | 1 | 7.5 | 7.5 |
+| ota_loop and its fault | 6 | 0.0 | 0.0 |
+
+In both CI runs signoff started the runs in the order of the benches' names, not of the
+configuration, so the six settle runs started after the first eight and ended the run, about
+three minutes after the 18.4 minutes that 147.5 CPU minutes need on 8 cores.
+
+The aim of 110 CPU minutes and 20 minutes is missed after three attempts: the solver and the
+sequencer bench's step, the length of each whole-loop run, and the per-point cost (tolerances,
+bypass, breakpoints, the views' event-driven instances). The whole-loop runs are now as short
+as their windows and the settling row allow, and what remains is the cost of each time point,
+of which the views' event-driven instances are the largest part that no figure needs.
