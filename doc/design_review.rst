@@ -147,7 +147,7 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        sequencers double-stepped at the 10 ns step of the loop decks, and a second design
        with the transistor leaves in the loop failed there too and tripled the cost of a
        loop run; the whole-loop decks now run the leaves' logic views, and the leaves are
-       held to them at 0.2 ns in ``benches/blocks/sequencers.sp``.
+       held to them at 0.5 ns in ``benches/blocks/sequencers.sp``.
      - ``make mismatch`` with the present switches (commit 079ff99): +1.84 C at 3σ, against
        ±5.67 C static (``doc/mismatch.md``). Copy-ratio deck, 20 samples at 0, 35 and 70 C
        (commit 4999512): M1:M2 σ 3.24, 3.00 and 2.81 % held, 0.47, 0.43 and 0.39 %

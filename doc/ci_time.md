@@ -3,7 +3,7 @@
 Almost all of CI's CPU goes to whole-loop transients: the inject, settle, cosim, line and
 loop benches, 14 runs of the whole circuit at its 10 ns largest step. The rest (netlists,
 Magic, the unit tests, ptat_core's DRC, LVS and extraction, the OTA loop, the sequencer leaves
-and the PTAT start-up) takes about 15 CPU minutes. The project's aim is at most 110 CPU
+and the PTAT start-up) takes about 20 CPU minutes. The project's aim is at most 110 CPU
 minutes and 20 minutes on 8 cores, so that a 2-core machine finishes well inside CI's
 120 minutes and the model's runs can still be added within 150 CPU minutes.
 
@@ -34,9 +34,8 @@ Hand runs of the same netlist, time points per microsecond from 60 to 120 us, on
 So the presence of any XSPICE event-driven instance adds the points, whatever it senses. A
 10 kohm, 1 pF RC and one MOSFET driven by a pulse source show the same thing on a small
 scale: one adc_bridge on a DC level adds 12 % more time points, all of them at the pulse's
-breakpoints.
-No option changed it (the gates' delays, the bridges' thresholds, trtol, minbreak and itl4
-left the count of time points unchanged to the last digit). A view of the sequencers that
+breakpoints. No option changed it (the gates' delays, the bridges' thresholds, trtol,
+minbreak and itl4 left the count of time points unchanged to the last digit). A view of the sequencers that
 needs no event-driven instance would take about a third off every whole-loop run, and the
 views are due to be redone with the leaves' edge order and delays in any case.
 
@@ -50,15 +49,15 @@ after this one compares the first and the last.
 | KLU in every whole-loop deck and the sequencer bench | −12 % on the loop deck, −15 % on the sequencer bench | `signoff sim` of loop and sequencers at tt on 3d36c4b; sequencers also at ss_cold and ff_hot |
 | Sequencer bench at a 0.5 ns step, not 0.2 ns | −57 %; mismatch 0 at every corner, power within 0.6 % | `signoff sim` of sequencers at tt, ss_cold and ff_hot on an experimental copy of the deck |
 | Loop deck ends at 430 us, not 480 us | −21 %; the same figures to the last digit | `signoff sim` of loop at tt on dff6c31 |
-| Settle ends 390 us after VDD reaches 1.62 V, not 420 us after the ramp, and settle_check refuses a run whose final periods are not settled | −12 % | `signoff sim` of settle at three corners on the settle branch, 380 us |
-| Line measured from 180 us at 1.62 V and 100 us after the step to 1.98 V, 535 us in place of 1040 us | −48 % | `signoff sim` of line at tt on e4a9a07 |
-| Inject in 745 us, not 930 us: clean from 180 us, the square wave from 350 us, its second phase from 570 us | −20 % of simulated time; its runs cost more per microsecond than the others, because every edge of the square wave is a breakpoint | `signoff sim` of inject at three corners on 2772c19 |
+| Settle ends 390 us after VDD reaches 1.62 V, not 420 us after the ramp, and settle_check refuses a run whose final periods are not settled | −12 % | `signoff sim` of settle at three corners on 4db3bbc (380 us then) |
+| Line measured from 180 us at 1.62 V and 100 us after the step to 1.98 V, 535 us in place of 1040 us | −48 % | `signoff sim` of line at tt on bcb001b |
+| Inject in 745 us, not 930 us: clean from 180 us, the square wave from 350 us, its second phase from 570 us | −20 % of simulated time; its runs cost more per microsecond than the others, most likely because every edge of the square wave is a breakpoint | `signoff sim` of inject at three corners on 2772c19 |
 | ptat_start stays on Sparse 1.3 | with KLU its ff_hot runs had not finished after 5 minutes (CI of 2772c19), where Sparse 1.3 takes under 2 | `signoff sim` of ptat_start at ff_hot, both solvers |
 
 Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt unless said:
 
 - Device bypass (`.option bypass=1`): −29 % CPU, but fPTAT read 281.74 kHz against 278.34 in
-  a whole loop run, outside every noise figure below.
+  a whole-loop run, outside every noise figure below.
 - A looser charge tolerance (chgtol 1e-13 and 3e-14): 32 % and 16 % fewer time points, but
   the charge on the femtofarad nodes of the switches sits under that tolerance, and those
   charges set the injection figure, so the accuracy loss cannot be bounded without a long
@@ -76,10 +75,10 @@ Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt
 
 ## Figures before and after
 
-Before: `signoff sim` of each bench at commit ee2e24c, run by hand today, eight or ten runs at
-once (fPTAT from the loop deck, CPU seconds from /usr/bin/time). After: CI of commit 5bdf318 in
-a fresh clone (`.ci/run` with an empty HOME, alone on 8 cores). All are the extracted core with
-the sequencers' logic views in the whole-loop benches.
+Before: `signoff sim` of each bench at commit ee2e24c, run by hand with eight or ten runs at
+once. After: CI of commit 5bdf318 in a fresh clone (`.ci/run` with an empty HOME, alone on
+8 cores). All are the extracted core with the sequencers' logic views in the whole-loop
+benches.
 
 | Figure | Before | After | Noise of the figure |
 |---|---|---|---|
