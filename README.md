@@ -145,7 +145,8 @@ inject bench took 44.2 minutes over its three runs (the longest 15.3), settle 42
 cosim 26.3 over three, ptat_start 10.9, line 9.4, the sequencer bench 9.1 and loop 7.5. The
 whole run took 21.6 minutes and 147.5 CPU minutes, against the project's aim of 20 minutes and
 110 CPU minutes; about 40 % of each whole-loop run is the cost of the logic views'
-event-driven instances (doc/ci_time.md).
+event-driven instances (doc/ci_time.md). The same `.ci/run` of commit dfa5b1a limited to two
+cores (`taskset -c 0,1`) took 77.0 minutes and 151.8 CPU minutes, with the same figures.
 
 ## Layout of the tree
 
