@@ -146,7 +146,9 @@ cosim 26.3 over three, ptat_start 10.9, line 9.4, the sequencer bench 9.1 and lo
 whole run took 21.6 minutes and 147.5 CPU minutes, against the project's aim of 20 minutes and
 110 CPU minutes; about 40 % of each whole-loop run is the cost of the logic views'
 event-driven instances (doc/ci_time.md). The same `.ci/run` of commit dfa5b1a limited to two
-cores (`taskset -c 0,1`) took 77.0 minutes and 151.8 CPU minutes, with the same figures.
+cores (`taskset -c 0,1`) took 77.0 minutes and 151.8 CPU minutes, with the same figures. The
+last CI run, of commit 171c2b2, gave the same figures in 26.0 minutes and 173.6 CPU minutes:
+every run took about 18 % longer, so the machine's speed varies by that much between runs.
 
 ## Layout of the tree
 

@@ -110,6 +110,7 @@ noise; its limit is 1.5 %/V.
 | CI of 2772c19 | 21.2 min | 149 min (from /usr/bin/time; the CI line printed 0.0 then) | two ptat_start runs at ff_hot stalled on KLU until their 5-minute time-out |
 | CI of 5bdf318 | 21.6 min | 147.5 min | green, SIGNOFF OPEN with the same pending rows as ee2e24c |
 | CI of dfa5b1a limited to two cores (`taskset -c 0,1`) | 77.0 min | 151.8 min | green, every figure equal to those of 5bdf318 |
+| CI of 171c2b2 | 26.0 min | 173.6 min | green, every figure equal to those of 5bdf318; every run took about 18 % longer than in 5bdf318's CI, on the same circuit and decks, so the machine's speed varies by that much from run to run |
 
 Each bench in CI of 5bdf318 (`make run-times`, elapsed minutes of runs that each had a core):
 
