@@ -52,7 +52,7 @@ after this one compares the first and the last.
 | Settle ends 390 us after VDD reaches 1.62 V, not 420 us after the ramp, and settle_check refuses a run whose final periods are not settled | −12 % | `signoff sim` of settle at three corners on 4db3bbc (380 us then) |
 | Line measured from 180 us at 1.62 V and 100 us after the step to 1.98 V, 535 us in place of 1040 us | −48 % | `signoff sim` of line at tt on bcb001b |
 | Inject in 745 us, not 930 us: clean from 180 us, the square wave from 350 us, its second phase from 570 us | −20 % of simulated time; its runs cost more per microsecond than the others, most likely because every edge of the square wave is a breakpoint | `signoff sim` of inject at three corners on 2772c19 |
-| ptat_start stays on Sparse 1.3 | with KLU its ff_hot runs had not finished after 5 minutes (CI of 2772c19), where Sparse 1.3 takes under 2 | `signoff sim` of ptat_start at ff_hot, both solvers |
+| ptat_start stays on Sparse 1.3 | with KLU its ff_hot runs had not finished after 5 minutes (CI of 2772c19), where Sparse 1.3 takes under 2 (doc/failures/ptat_start-klu-stall.md) | `signoff sim` of ptat_start at ff_hot, both solvers |
 
 Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt unless said:
 
