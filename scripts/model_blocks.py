@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Model parameters of one corner and mismatch sample from operating points of the blocks.
+
+Runs benches/blocks/model_blocks.sp once, through the kit header and netlist that signoff
+sets, with every rotation state of every temperature and supply point as its own operating
+point, and writes the means over the states as a parameter file for model/.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TEMPS_C = (0.0, 35.0, 70.0)
+SUPPLIES_V = (1.62, 1.8, 1.98)
+NOMINAL_V = 1.8
+CS_RATIO = 14 / 6
+FPTAT_27C_HZ = 280e3
+
+ROTATOR9_STATES = 9
+ROTATOR5_STATES = 5
+TOGGLE_STATES = 2
+
+FIELDS = ("vs2", "im1", "im2", "icopy", "icmp", "ifcopy", "ics2")
+COLUMNS = ("state_n", "temp_c", "vdd_v", *FIELDS)
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|no convergence|singular matrix"
+                   r"|gmin stepping failed|source stepping failed|unable to open", re.I | re.M)
+
+
+def control(table):
+    """At 1.8 V one DC sweep over the ring's nine states and the three temperatures; at
+    the supply ends one state over the three temperatures, for the supply coefficients."""
+    sweep_temps = f"temp {TEMPS_C[0]} {TEMPS_C[-1]} {TEMPS_C[1] - TEMPS_C[0]}"
+    columns = ["let state_n = v(state)", "let temp_c = v(temp)", "let vdd_v = v(vdd)", "let vs2 = v(s2)",
+               "let im1 = i(vm1)", "let im2 = i(vm2)", "let icopy = i(vmc)", "let icmp = -i(vvout)",
+               "let ifcopy = i(vicopy)", "let ics2 = i(vmx)"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for index, vdd in enumerate(SUPPLIES_V):
+        lines += [f"alter vdd dc={vdd}", f"alter vftoi dc={vdd}"]
+        if vdd == NOMINAL_V:
+            lines.append(f"dc vstate 0 {ROTATOR9_STATES - 1} 1 {sweep_temps}")
+        else:
+            lines += ["alter vstate dc=0", f"dc {sweep_temps}"]
+        lines += columns + [f"wrdata {table}.{index} {' '.join(COLUMNS)}"]
+    lines += ["rusage time", ".endc"]
+    return lines
+
+
+def deck(header, netlist, root, table):
+    body = [f"* kalvin-tick model blocks", f".include {header}", f".include {netlist}",
+            f".include {root}/benches/blocks/model_blocks.sp", ".option klu"]
+    return "\n".join(body + control(table) + [".end", ""])
+
+
+def parse(tables):
+    """Operating points of the sweep tables as {(temp, vdd): {state: fields}}; raises on
+    anything missing or unread."""
+    points = {}
+    for table in tables:
+        lines = Path(table).read_text().split("\n")
+        names = lines[0].split()
+        if tuple(names[1:]) != COLUMNS:
+            raise ValueError(f"{table}: unexpected columns {names}")
+        for line in filter(str.strip, lines[1:]):
+            values = [float(word) for word in line.split()]
+            if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{table}: unreadable row: {line.strip()}")
+            state, temp, vdd = round(values[1]), round(values[2], 3), round(values[3], 4)
+            points.setdefault((temp, vdd), {})[state] = dict(zip(FIELDS, values[4:]))
+    for temp in TEMPS_C:
+        for vdd in SUPPLIES_V:
+            states = sorted(points.get((temp, vdd), {}))
+            wanted = list(range(ROTATOR9_STATES)) if vdd == NOMINAL_V else [0]
+            if states != wanted:
+                raise ValueError(f"at {temp:g} C and {vdd:g} V the states {states} were read, not {wanted}")
+    return points
+
+
+def means(rows):
+    """Rotated means at one point. The ring's states each come once; ftoi's and the
+    toggle's repeat, so their ratios are averaged per distinct state first."""
+    rows = [rows[state] for state in sorted(rows)]
+    mean = lambda values: sum(values) / len(values)
+    dv = mean([row["vs2"] for row in rows])
+    iptat = mean([row["im2"] for row in rows])
+    kp = mean([row["icopy"] for row in rows]) / iptat
+    core = mean([row["im1"] / row["im2"] for row in rows])
+    by_ftoi, by_toggle = {}, {}
+    for index, row in enumerate(rows):
+        by_ftoi.setdefault(index % ROTATOR5_STATES, []).append(row["ifcopy"] / row["ics2"])
+        by_toggle.setdefault(index % TOGGLE_STATES, []).append(row["icmp"] / row["icopy"])
+    kf = mean([mean(values) for values in by_ftoi.values()])
+    rc = mean([mean(values) for values in by_toggle.values()])
+    spread = lambda values: (max(values) - min(values)) / mean(values)
+    return {"dv_mv": dv * 1e3, "iptat_na": iptat * 1e9, "kp": kp, "rc": rc, "kf": kf, "core": core,
+            "kp_spread": spread([row["icopy"] / row["im2"] for row in rows])}
+
+
+def write_params(path, points, corner, seed):
+    """The rotated means at 1.8 V, and at the supply ends the same scaled by state 0's
+    change with supply at that temperature."""
+    lines = [f"# kalvin-tick model parameters, written by scripts/model_blocks.py: corner {corner}, seed {seed}",
+             "# operating points of every rotation state at 1.8 V, meaned per sequencer; the supply ends",
+             "# scale them by the change of state 0 with supply",
+             "fref_hz 1e6", "vref_v 0.5", f"cs_ratio {CS_RATIO:.9f}",
+             "#     temp_c vdd_v dv_mv iptat_na kp rc kf"]
+    names = ("dv_mv", "iptat_na", "kp", "rc", "kf")
+    for temp in TEMPS_C:
+        rotated = means(points[(temp, NOMINAL_V)])
+        first = means({0: points[(temp, NOMINAL_V)][0]})
+        for vdd in SUPPLIES_V:
+            moved = means({0: points[(temp, vdd)][0]})
+            values = [rotated[name] * moved[name] / first[name] for name in names]
+            lines.append(f"point {temp:g} {vdd:g} " + " ".join(f"{value:.9g}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", help="parameter file to write")
+    args = parser.parse_args()
+
+    work = Path(os.environ["SIGNOFF_DIR"])
+    root = Path.cwd()
+    table = work / "model_blocks.table"
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, table)
+    deck_path = work / "model_blocks.sp"
+    deck_path.write_text(text)
+    for old in work.glob("model_blocks.table.*"):
+        old.unlink()
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (work / "model_blocks.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        found = ERROR.search(log)
+        sys.exit(f"model blocks: ngspice failed (exit {done.returncode}"
+                 f"{', ' + found[0] if found else ''}); see {work / 'model_blocks.log'}")
+    try:
+        points = parse([f"{table}.{index}" for index in range(len(SUPPLIES_V))])
+    except (OSError, ValueError, IndexError) as error:
+        sys.exit(f"model blocks: {error}; see {work / 'model_blocks.log'}")
+    write_params(args.params, points, os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED", "none"))
+    for line in re.findall(r"Total analysis time.*", log):
+        print(line)
+
+
+if __name__ == "__main__":
+    main()
