@@ -16,9 +16,9 @@ SHELL := /bin/bash
 # simulations run at once by the sweeps below, which are too long for CI and are recorded in doc/
 JOBS ?= 4
 
-.PHONY: all netlist layout picture cosim sim test unit signoff pending run-times mismatch copy-ratios lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
+.PHONY: all netlist layout plots picture cosim model sim test unit signoff pending run-times mismatch copy-ratios lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
 
-all: netlist layout cosim build/bench/kalvin_tick_logic.spice
+all: netlist layout cosim model build/bench/kalvin_tick_logic.spice
 
 netlist: $(NETLISTS)
 
@@ -38,12 +38,25 @@ build/gds/ptat_core.gds: layout/ptat_core.tcl
 		|| { cat ptat_core.log; exit 1; }
 	@test -s $@ || { echo "no GDS written by layout/ptat_core.tcl"; exit 1; }
 
+# the datasheet's curves from a whole signoff run's values (needs matplotlib; not run by CI)
+VALUES ?= build/signoff/kalvin_tick/spec/values.csv
+plots:
+	@test -n "$(RUN)" || { echo "name the run whose values these are: make plots RUN='CI of <commit>'"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py $(VALUES) --run "$(RUN)" --out doc
+
 picture: doc/ptat_core_layout.png
 
 doc/ptat_core_layout.png: build/gds/ptat_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 cosim: build/cosim/tick_cosim.vvp
+
+# the model's trim and reading, run by the model bench on each corner's parameters
+model: build/model/kalvin_tick_accuracy.vvp
+
+build/model/kalvin_tick_accuracy.vvp: model/kalvin_tick_model.sv model/kalvin_tick_accuracy.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 build/cosim/tick_cosim.vvp: rtl/tick_counter.sv cosim/tick_cosim.sv
 	@mkdir -p $(@D)
@@ -54,7 +67,7 @@ sim: all
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) cosim --corner tt
 
-unit: build/tb/tick_counter_tb.vvp
+unit: build/tb/tick_counter_tb.vvp build/model/kalvin_tick_accuracy.vvp
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	vvp -n build/tb/tick_counter_tb.vvp | tee build/tb/tick_counter_tb.log
 	grep -q '^tick_counter_tb: 0 failures' build/tb/tick_counter_tb.log

@@ -13,9 +13,10 @@
 
 module kalvin_tick_accuracy;
 
-    // conversion constants of the datasheet
-    localparam real C1_PER_K = 1.05e-4;
-    localparam real G0_K = 0.0675;
+    // Conversion constants of the datasheet. C1 leaves the least bow over the three corners'
+    // nominal parts (0.31 C); G0 is the trim gain of the model's nominal part at tt.
+    localparam real C1_PER_K = 1.25e-4;
+    localparam real G0_K = 0.0632265;
 
     localparam int  WINDOW = 16384;
     localparam real TRIM_C = 35.0;
@@ -45,9 +46,12 @@ module kalvin_tick_accuracy;
     real trimmed_worst;
     real untrimmed_worst;
     real temp_c;
+    real shown_v;
 
     initial begin
         wait (blocks.loaded);
+        shown_v = TRIM_V;
+        void'($value$plusargs("vdd=%f", shown_v));
 
         gain_k = 4.0 * (TRIM_C + KELVIN) / count(TRIM_C, TRIM_V, 4 * WINDOW);
 
@@ -71,16 +75,21 @@ module kalvin_tick_accuracy;
         $display("untrimmed_error_signed_c = %.4f", untrimmed_worst);
         $display("trim_gain_k = %.7f", gain_k);
 
-        // bow left by the conversion, and the parts of the balance, at 1.8 V
+        // trimmed error and fPTAT in 5 C steps, at 1.8 V or +vdd
+        for (int step = 0; step < STEPS; step++) begin
+            temp_c = step * STEP_C;
+            $display("error_%0dc_c = %.4f", $rtoi(temp_c), convert(gain_k, count(temp_c, shown_v, WINDOW)) - temp_c);
+            $display("fptat_%0dc_khz = %.4f", $rtoi(temp_c), blocks.fptat_hz(temp_c, shown_v) / 1e3);
+        end
+
+        // the parts of the balance
         foreach (reported[t]) begin
             temp_c = reported[t];
-            $display("bow_%0dc_c = %.4f", $rtoi(temp_c),
-                     convert(gain_k, count(temp_c, TRIM_V, WINDOW)) - temp_c);
-            $display("fptat_%0dc_khz = %.4f", $rtoi(temp_c), blocks.fptat_hz(temp_c, TRIM_V) / 1e3);
-            $display("dv_%0dc_mv = %.5f", $rtoi(temp_c), blocks.at(blocks.DV_MV, temp_c, TRIM_V));
-            $display("iptat_copy_%0dc_pct = %.4f", $rtoi(temp_c), (4.0 * blocks.at(blocks.KP, temp_c, TRIM_V) - 1.0) * 100.0);
-            $display("comparator_%0dc_pct = %.4f", $rtoi(temp_c), (blocks.at(blocks.RC, temp_c, TRIM_V) - 1.0) * 100.0);
-            $display("iout_copy_%0dc_pct = %.4f", $rtoi(temp_c), (4.0 * blocks.at(blocks.KF, temp_c, TRIM_V) - 1.0) * 100.0);
+            $display("dv_%0dc_mv = %.5f", $rtoi(temp_c), blocks.at(blocks.DV_MV, temp_c, shown_v));
+            $display("vx_%0dc_mv = %.5f", $rtoi(temp_c), blocks.at(blocks.VX_MV, temp_c, shown_v));
+            $display("iptat_copy_%0dc_pct = %.4f", $rtoi(temp_c), (4.0 * blocks.at(blocks.KP, temp_c, shown_v) - 1.0) * 100.0);
+            $display("comparator_%0dc_pct = %.4f", $rtoi(temp_c), (blocks.at(blocks.RC, temp_c, shown_v) - 1.0) * 100.0);
+            $display("iout_copy_%0dc_pct = %.4f", $rtoi(temp_c), (4.0 * blocks.at(blocks.KF, temp_c, shown_v) - 1.0) * 100.0);
         end
         $finish;
     end

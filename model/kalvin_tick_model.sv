@@ -3,15 +3,16 @@
 //
 // The loop settles where the comparator's two currents are equal:
 //
-//     rc * kp * IPTAT = kf * IOUT,   IPTAT = fREF * CS1 * dV,   IOUT = fPTAT * CS2 * VREF
+//     rc * kp * IPTAT = kf * IOUT,   IPTAT = fREF * CS1 * dV,   IOUT = fPTAT * CS2 * VX
 //
 // so that
 //
-//     fPTAT = fREF * (CS1/CS2) * (dV/VREF) * kp * rc / kf
+//     fPTAT = fREF * (CS1/CS2) * (dV/VX) * kp * rc / kf
 //
-// with dV the core's voltage across M2's source (eta * UT * ln 8), kp the IPTAT/4 copy of
-// ptat_gen over IPTAT, rc the comparator's output over its input, and kf the IOUT/4 copy
-// of ftoi over IOUT, each the mean over its rotation states. The parameter file gives each
+// with dV the core's voltage across M2's source (eta * UT * ln 8), VX the voltage that the
+// OTA holds on node X (VREF and its offset), kp the IPTAT/4 copy of ptat_gen over IPTAT, rc
+// the comparator's output over its input, and kf the IOUT/4 copy of ftoi over IOUT, each the
+// mean over its rotation states. The parameter file gives each
 // quantity at 0, 35 and 70 C and at 1.62, 1.8 and 1.98 V (scripts/model_blocks.py); the
 // model passes a quadratic in temperature through the three temperatures at each supply,
 // and a quadratic in supply through the three supplies.
@@ -25,12 +26,11 @@ module kalvin_tick_params #(
     localparam int POINTS = 3;
 
     real fref_hz;
-    real vref_v;
     real cs_ratio;
     real temps_c [POINTS];
     real supplies_v [POINTS];
     // quantities at each temperature and supply
-    localparam int DV_MV = 0, KP = 1, RC = 2, KF = 3, QUANTITIES = 4;
+    localparam int DV_MV = 0, VX_MV = 1, KP = 2, RC = 3, KF = 4, QUANTITIES = 5;
     real grid [QUANTITIES][POINTS][POINTS];
     bit  loaded = 1'b0;
     string path;
@@ -68,6 +68,7 @@ module kalvin_tick_params #(
                 temps_c[row / POINTS] = temp;
                 supplies_v[row % POINTS] = vdd;
                 grid[DV_MV][row / POINTS][row % POINTS] = values[0];
+                grid[VX_MV][row / POINTS][row % POINTS] = values[1];
                 grid[KP][row / POINTS][row % POINTS] = values[2];
                 grid[RC][row / POINTS][row % POINTS] = values[3];
                 grid[KF][row / POINTS][row % POINTS] = values[4];
@@ -76,15 +77,14 @@ module kalvin_tick_params #(
                 fields = $sscanf(line, "%s %f", key, values[0]);
                 if (fields != 2) $fatal(1, "kalvin_tick_params: unreadable line in %s: %s", path, line);
                 if (key == "fref_hz") fref_hz = values[0];
-                else if (key == "vref_v") vref_v = values[0];
                 else if (key == "cs_ratio") cs_ratio = values[0];
                 else $fatal(1, "kalvin_tick_params: unknown parameter %s in %s", key, path);
                 constants++;
             end
         end
         $fclose(file);
-        if (seen != POINTS * POINTS || constants != 3)
-            $fatal(1, "kalvin_tick_params: %s holds %0d of 9 points and %0d of 3 constants",
+        if (seen != POINTS * POINTS || constants != 2)
+            $fatal(1, "kalvin_tick_params: %s holds %0d of 9 points and %0d of 2 constants",
                    path, seen, constants);
         check_grid();
         loaded = 1'b1;
@@ -102,7 +102,7 @@ module kalvin_tick_params #(
                     if (!(grid[q][t][v] > 0.0))
                         $fatal(1, "kalvin_tick_params: a quantity is not positive in %s", path);
             end
-        if (!(fref_hz > 0.0 && vref_v > 0.0 && cs_ratio > 0.0))
+        if (!(fref_hz > 0.0 && cs_ratio > 0.0))
             $fatal(1, "kalvin_tick_params: a constant is not positive in %s", path);
     endtask
 
@@ -125,7 +125,7 @@ module kalvin_tick_params #(
     // the loop balance
     function automatic real fptat_hz(input real temp_c, input real vdd);
         if (!loaded) $fatal(1, "kalvin_tick_params: fPTAT asked for before %s was read", path);
-        return fref_hz * cs_ratio * (at(DV_MV, temp_c, vdd) * 1e-3 / vref_v)
+        return fref_hz * cs_ratio * (at(DV_MV, temp_c, vdd) / at(VX_MV, temp_c, vdd))
              * at(KP, temp_c, vdd) * at(RC, temp_c, vdd) / at(KF, temp_c, vdd);
     endfunction
 

@@ -24,7 +24,7 @@ ROTATOR9_STATES = 9
 ROTATOR5_STATES = 5
 TOGGLE_STATES = 2
 
-FIELDS = ("vs2", "im1", "im2", "icopy", "icmp", "ifcopy", "ics2")
+FIELDS = ("vs2", "vx", "im1", "im2", "icopy", "icmp", "ifcopy", "ics2")
 COLUMNS = ("state_n", "temp_c", "vdd_v", *FIELDS)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|no convergence|singular matrix"
                    r"|gmin stepping failed|source stepping failed|unable to open", re.I | re.M)
@@ -34,7 +34,7 @@ def control(table):
     """At 1.8 V one DC sweep over the ring's nine states and the three temperatures; at
     the supply ends one state over the three temperatures, for the supply coefficients."""
     sweep_temps = f"temp {TEMPS_C[0]} {TEMPS_C[-1]} {TEMPS_C[1] - TEMPS_C[0]}"
-    columns = ["let state_n = v(state)", "let temp_c = v(temp)", "let vdd_v = v(vdd)", "let vs2 = v(s2)",
+    columns = ["let state_n = v(state)", "let temp_c = v(temp)", "let vdd_v = v(vdd)", "let vs2 = v(s2)", "let vx = v(x)",
                "let im1 = i(vm1)", "let im2 = i(vm2)", "let icopy = i(vmc)", "let icmp = -i(vvout)",
                "let ifcopy = i(vicopy)", "let ics2 = i(vmx)"]
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
@@ -85,6 +85,7 @@ def means(rows):
     rows = [rows[state] for state in sorted(rows)]
     mean = lambda values: sum(values) / len(values)
     dv = mean([row["vs2"] for row in rows])
+    vx = mean([row["vx"] for row in rows])
     iptat = mean([row["im2"] for row in rows])
     kp = mean([row["icopy"] for row in rows]) / iptat
     core = mean([row["im1"] / row["im2"] for row in rows])
@@ -95,7 +96,7 @@ def means(rows):
     kf = mean([mean(values) for values in by_ftoi.values()])
     rc = mean([mean(values) for values in by_toggle.values()])
     spread = lambda values: (max(values) - min(values)) / mean(values)
-    return {"dv_mv": dv * 1e3, "iptat_na": iptat * 1e9, "kp": kp, "rc": rc, "kf": kf, "core": core,
+    return {"dv_mv": dv * 1e3, "vx_mv": vx * 1e3, "iptat_na": iptat * 1e9, "kp": kp, "rc": rc, "kf": kf, "core": core,
             "kp_spread": spread([row["icopy"] / row["im2"] for row in rows])}
 
 
@@ -105,9 +106,9 @@ def write_params(path, points, corner, seed):
     lines = [f"# kalvin-tick model parameters, written by scripts/model_blocks.py: corner {corner}, seed {seed}",
              "# operating points of every rotation state at 1.8 V, meaned per sequencer; the supply ends",
              "# scale them by the change of state 0 with supply",
-             "fref_hz 1e6", "vref_v 0.5", f"cs_ratio {CS_RATIO:.9f}",
-             "#     temp_c vdd_v dv_mv iptat_na kp rc kf"]
-    names = ("dv_mv", "iptat_na", "kp", "rc", "kf")
+             "fref_hz 1e6", f"cs_ratio {CS_RATIO:.9f}",
+             "#     temp_c vdd_v dv_mv vx_mv kp rc kf"]
+    names = ("dv_mv", "vx_mv", "kp", "rc", "kf")
     for temp in TEMPS_C:
         rotated = means(points[(temp, NOMINAL_V)])
         first = means({0: points[(temp, NOMINAL_V)][0]})
@@ -142,7 +143,7 @@ def main():
         points = parse([f"{table}.{index}" for index in range(len(SUPPLIES_V))])
     except (OSError, ValueError, IndexError) as error:
         sys.exit(f"model blocks: {error}; see {work / 'model_blocks.log'}")
-    write_params(args.params, points, os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED", "none"))
+    write_params(args.params, points, os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED") or "none (no mismatch)")
     for line in re.findall(r"Total analysis time.*", log):
         print(line)
 

@@ -67,7 +67,7 @@ def box_average(time, values, start, end):
     return total / (end - start)
 
 
-def settle(columns, fptat, supply, nodes, average, band_pct, final_periods):
+def settle(columns, fptat, supply, nodes, average, band_pct, final_periods, trace_step=0.0):
     for name in [fptat, supply] + nodes:
         if name not in columns:
             raise SettleError(f"missing column {name}")
@@ -106,6 +106,15 @@ def settle(columns, fptat, supply, nodes, average, band_pct, final_periods):
         "settled_span_us": (edges[-1] - last_outside) * 1e6,
     }
 
+    # the frequency error every trace_step after the start, for the datasheet's curve: the
+    # first sample that ends at or after each moment
+    if trace_step:
+        moment = start + trace_step
+        for end, error in samples:
+            while end >= moment:
+                figures[f"error_{round((moment - start) * 1e6):03d}us_pct"] = error * 100
+                moment += trace_step
+
     tail = [(moment, math.log(abs(error))) for moment, error in samples
             if 3 * band < abs(error) < 30 * band and moment > start]
     if len(tail) >= 3:
@@ -141,12 +150,13 @@ def main(argv=None):
     parser.add_argument("--average", type=int, default=4, help="periods in each frequency sample")
     parser.add_argument("--band-pct", type=float, default=0.3)
     parser.add_argument("--final-periods", type=int, default=20)
+    parser.add_argument("--trace-us", type=float, default=0, help="print the error every so many us")
     arguments = parser.parse_args(argv)
     try:
         columns = read_columns(arguments.data)
         figures = settle(columns, arguments.fptat.lower(), arguments.supply.lower(),
                          [node.lower() for node in arguments.nodes], arguments.average,
-                         arguments.band_pct, arguments.final_periods)
+                         arguments.band_pct, arguments.final_periods, arguments.trace_us * 1e-6)
     except SettleError as error:
         print(f"settle_check: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import io
+import math
 import os
 import sys
 import unittest
@@ -45,6 +46,20 @@ class SettleCheckTest(unittest.TestCase):
         _, narrow, _ = run("settle_from_above.txt")
         _, wide, _ = run("settle_from_above.txt", "--band-pct", "0.6")
         self.assertAlmostEqual(narrow["settle_us"] - wide["settle_us"], 20 * 0.693, delta=4)
+
+    def test_trace(self):
+        # 10 % decaying with tau = 20 us: 10 % * exp(-50/20) = 0.821 % at 50 us, from a
+        # 4-period sample (14 us) that ends at or up to one period after that moment
+        for name, sign in (("settle_from_above.txt", 1), ("settle_from_below.txt", -1)):
+            _, figures, _ = run(name, "--trace-us", "10")
+            self.assertIn("error_010us_pct", figures)
+            self.assertNotIn("error_005us_pct", figures)
+            # its 14 us window ends between 50 us and one period (3.6 us) later
+            def window(end):
+                return 10 * 20 / 14 * (math.exp(-(end - 14) / 20) - math.exp(-end / 20))
+            self.assertLess(abs(figures["error_050us_pct"]), window(50.0) * 1.02)
+            self.assertGreater(abs(figures["error_050us_pct"]), window(53.6) * 0.98)
+            self.assertEqual(figures["error_050us_pct"] > 0, sign > 0)
 
     def test_bad_inputs_fail(self):
         for name in ("settle_no_supply.txt", "settle_garbled.txt", "no_such_file.txt"):

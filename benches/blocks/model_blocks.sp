@@ -33,15 +33,15 @@ vvout vout 0 {vout}
 vicopy iout_cmp 0 {vout}
 
 * The switched capacitors as their mean currents: CS1 as the conductance fREF*CS1 at M2's
-* source, CS2 as the current fPTAT*CS2*VREF out of X, which the OTA holds at VREF, at the
-* fPTAT expected at the temperature.
+* source, CS2 as the conductance fPTAT*CS2 at X, which the OTA holds at VREF and its offset,
+* at the fPTAT expected at the temperature.
 .param cs1val = {14*sw_cap_mim_ca*(7+sw_cap_mim_dw*1e6)**2}
 .param cs2val = {6*sw_cap_mim_ca*(7+sw_cap_mim_dw*1e6)**2}
 .param vout = 0.7
 .param fptat_27c = 280e3
 gcs1 s2 0 s2 0 {fref*cs1val}
 vmx x xs 0
-bcs2 xs 0 i = {fptat_27c*cs2val*vref}*(temper + 273.15)/300.15
+bcs2 xs 0 i = {fptat_27c*cs2val}*(temper + 273.15)/300.15*v(xs)
 .nodeset v(s2)=0.06 v(start)=0 v(hold)=0
 
 * Select lines of the three sequencers for state s = v(state), swept 0 to 8 by the script.
