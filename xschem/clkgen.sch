@@ -4,122 +4,132 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=clk}
-C {opin.sym} -300 120 0 0 {name=p4 lab=phi1}
-C {opin.sym} -300 160 0 0 {name=p5 lab=phi2}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {L 1 limits crowbar on 5 ns edges} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 280 0 2 0 {name=l6 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {L 1 limits crowbar on 5 ns edges} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPD1 L=4.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=dp1}
-C {lab_pin.sym} 580 0 2 0 {name=l10 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {total L 9, dly rises to VT in 6 ns at ff_hot} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPD2 L=4.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 880 0 2 0 {name=l14 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=dp1}
-C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {segment of MPD1} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MND1 L=6.6667 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=dn1}
-C {lab_pin.sym} 1180 0 2 0 {name=l18 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {total L 20, dly falls by VT in 6 ns at ff_hot} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MND2 L=6.6667 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=dn2}
-C {lab_pin.sym} 1480 0 2 0 {name=l22 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=dn1}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {segment of MND1} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MND3 L=6.6667 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 210 0 0 {name=l25 sig_type=std_logic lab=dly}
-C {lab_pin.sym} -20 240 2 0 {name=l26 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 270 0 0 {name=l27 sig_type=std_logic lab=dn2}
-C {lab_pin.sym} 20 240 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {segment of MND1} 40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=MP1A L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=x1m}
-C {lab_pin.sym} 280 240 2 0 {name=l30 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 320 210 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 240 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {minimum} 340 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=MP1B L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 580 240 2 0 {name=l34 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 620 210 0 0 {name=l35 sig_type=std_logic lab=x1m}
-C {lab_pin.sym} 620 240 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {minimum} 640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MN1A L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 210 0 0 {name=l37 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 880 240 2 0 {name=l38 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 920 270 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 240 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {minimum} 940 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MP1C L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l41 sig_type=std_logic lab=x1b}
-C {lab_pin.sym} 1180 240 2 0 {name=l42 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1220 210 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 240 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {minimum} 1240 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 240 0 0 {name=MN1C L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 210 0 0 {name=l45 sig_type=std_logic lab=x1b}
-C {lab_pin.sym} 1480 240 2 0 {name=l46 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1520 270 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 240 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {minimum} 1540 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP1D L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 510 0 0 {name=l49 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} -20 480 2 0 {name=l50 sig_type=std_logic lab=x1b}
-C {lab_pin.sym} 20 450 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 480 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {25 fF in 1 to 3 ns} 40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=MN1D L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 450 0 0 {name=l53 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 280 480 2 0 {name=l54 sig_type=std_logic lab=x1b}
-C {lab_pin.sym} 320 510 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 480 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {25 fF in 1 to 3 ns} 340 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MP2A L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 510 0 0 {name=l57 sig_type=std_logic lab=y2b}
-C {lab_pin.sym} 580 480 2 0 {name=l58 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 620 450 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 480 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {minimum} 640 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MN2A L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 450 0 0 {name=l61 sig_type=std_logic lab=y2b}
-C {lab_pin.sym} 880 480 2 0 {name=l62 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 920 510 0 0 {name=l63 sig_type=std_logic lab=y2m}
-C {lab_pin.sym} 920 480 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {minimum} 940 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MN2B L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 450 0 0 {name=l65 sig_type=std_logic lab=y2m}
-C {lab_pin.sym} 1180 480 2 0 {name=l66 sig_type=std_logic lab=dly}
-C {lab_pin.sym} 1220 510 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 480 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {minimum} 1240 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=MP2D L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 510 0 0 {name=l69 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1480 480 2 0 {name=l70 sig_type=std_logic lab=y2b}
-C {lab_pin.sym} 1520 450 0 0 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 480 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {25 fF in 1 to 3 ns} 1540 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MN2D L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 690 0 0 {name=l73 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} -20 720 2 0 {name=l74 sig_type=std_logic lab=y2b}
-C {lab_pin.sym} 20 750 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 720 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {25 fF in 1 to 3 ns} 40 760 0 0 0.2 0.2 {}
+C {iopin.sym} -140 -220 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -140 220 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -140 0 0 0 {name=p3 lab=clk}
+C {opin.sym} 1640 0 0 0 {name=p4 lab=phi1}
+C {opin.sym} 2240 0 0 0 {name=p5 lab=phi2}
+N -140 -220 20 -220 {}
+N 20 -220 420 -220 {}
+N 420 -220 980 -220 {}
+N 980 -220 1260 -220 {}
+N 1260 -220 1540 -220 {}
+N 1540 -220 1860 -220 {}
+N 1860 -220 2140 -220 {}
+N -140 220 20 220 {}
+N 20 220 420 220 {}
+N 420 220 980 220 {}
+N 980 220 1260 220 {}
+N 1260 220 1540 220 {}
+N 1540 220 1860 220 {}
+N 1860 220 2140 220 {}
+N 20 -220 20 -90 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -60 0 0 {name=MPIN L=1 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L 1 limits crowbar on 5 ns edges} 110 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 60 0 0 {name=MNIN L=1 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L 1 limits crowbar on 5 ns edges} 110 45 0 0 0.2 0.2 {}
+N 20 90 20 220 {}
+N -140 0 -40 0 {}
+N -40 -60 -40 0 {}
+N -40 0 -40 60 {}
+N -40 -60 -20 -60 {}
+N -40 60 -20 60 {}
+N 20 -30 20 0 {}
+N 20 0 20 30 {}
+N 20 0 80 0 {}
+C {lab_wire.sym} 80 0 0 1 {name=l1 sig_type=std_logic lab=ckb}
+N 420 -220 420 -190 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -160 0 0 {name=MPD1 L=4.5 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {total L 9, dly rises to VT in 6 ns at ff_hot} 520 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -100 0 0 {name=MPD2 L=4.5 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {segment of MPD1} 520 -115 0 0 0.2 0.2 {}
+N 420 -70 420 -30 {}
+N 420 -30 420 -10 {}
+N 420 -30 520 -30 {}
+C {lab_wire.sym} 520 -30 0 1 {name=l2 sig_type=std_logic lab=dly}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 20 0 0 {name=MND3 L=6.6667 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {segment of MND1} 520 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 80 0 0 {name=MND2 L=6.6667 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {segment of MND1} 520 65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 140 0 0 {name=MND1 L=6.6667 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {total L 20, dly falls by VT in 6 ns at ff_hot} 520 125 0 0 0.2 0.2 {}
+N 420 170 420 220 {}
+N 360 -160 360 -100 {}
+N 360 -100 360 20 {}
+N 360 20 360 80 {}
+N 360 80 360 140 {}
+N 360 -160 380 -160 {}
+N 360 -100 380 -100 {}
+N 360 20 380 20 {}
+N 360 80 380 80 {}
+N 360 140 380 140 {}
+C {lab_pin.sym} 360 -160 0 0 {name=l3 sig_type=std_logic lab=clk}
+N 980 -220 980 -190 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -160 0 0 {name=MP1A L=0.15 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 -160 0 0 {name=l4 sig_type=std_logic lab=ckb}
+T {minimum} 1070 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -100 0 0 {name=MP1B L=0.15 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum} 1070 -115 0 0 0.2 0.2 {}
+N 520 -30 900 -30 {}
+N 900 -30 900 -100 {}
+N 900 -100 940 -100 {}
+N 980 -70 980 0 {}
+N 980 0 980 30 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 60 0 0 {name=MN1A L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 60 0 0 {name=l5 sig_type=std_logic lab=ckb}
+T {minimum} 1070 45 0 0 0.2 0.2 {}
+N 980 90 980 220 {}
+N 980 0 1200 0 {}
+N 1260 -220 1260 -90 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1240 -60 0 0 {name=MP1C L=0.15 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum} 1350 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 60 0 0 {name=MN1C L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum} 1350 45 0 0 0.2 0.2 {}
+N 1260 90 1260 220 {}
+N 1200 -60 1200 0 {}
+N 1200 0 1200 60 {}
+N 1200 -60 1220 -60 {}
+N 1200 60 1220 60 {}
+N 1260 -30 1260 0 {}
+N 1260 0 1260 30 {}
+N 1260 0 1480 0 {}
+N 1540 -220 1540 -90 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1520 -60 0 0 {name=MP1D L=0.15 W=0.84 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {25 fF in 1 to 3 ns} 1630 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1520 60 0 0 {name=MN1D L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {25 fF in 1 to 3 ns} 1630 45 0 0 0.2 0.2 {}
+N 1540 90 1540 220 {}
+N 1480 -60 1480 0 {}
+N 1480 0 1480 60 {}
+N 1480 -60 1500 -60 {}
+N 1480 60 1500 60 {}
+N 1540 -30 1540 0 {}
+N 1540 0 1540 30 {}
+N 1540 0 1640 0 {}
+N 1860 -220 1860 -90 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1840 -60 0 0 {name=MP2A L=0.15 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -60 0 0 {name=l6 sig_type=std_logic lab=ckb}
+T {minimum} 1950 -75 0 0 0.2 0.2 {}
+N 1860 -30 1860 0 {}
+N 1860 0 1860 30 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1840 60 0 0 {name=MN2A L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 60 0 0 {name=l7 sig_type=std_logic lab=ckb}
+T {minimum} 1950 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1840 120 0 0 {name=MN2B L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 120 0 0 {name=l8 sig_type=std_logic lab=dly}
+T {minimum} 1950 105 0 0 0.2 0.2 {}
+N 1860 150 1860 220 {}
+N 1860 0 2080 0 {}
+N 2140 -220 2140 -90 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2120 -60 0 0 {name=MP2D L=0.15 W=0.84 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {25 fF in 1 to 3 ns} 2230 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2120 60 0 0 {name=MN2D L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {25 fF in 1 to 3 ns} 2230 45 0 0 0.2 0.2 {}
+N 2140 90 2140 220 {}
+N 2080 -60 2080 0 {}
+N 2080 0 2080 60 {}
+N 2080 -60 2100 -60 {}
+N 2080 60 2100 60 {}
+N 2140 -30 2140 0 {}
+N 2140 0 2140 30 {}
+N 2140 0 2240 0 {}
