@@ -333,6 +333,7 @@ N 3040 -260 3040 -200 {}
 N 3040 -200 3080 -200 {}
 N 3440 -260 3440 -200 {}
 N 3440 -200 3480 -200 {}
+C {lab_wire.sym} 3040 -260 0 1 {name=l27 sig_type=std_logic lab=dr}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 2840 -200 0 1 {name=MR L=0.8 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 T {replica, one Mf unit at IU/2,
 the lock density} 2580 -215 0 0 0.2 0.2 {}
@@ -352,6 +353,7 @@ N 3120 -140 3120 -90 {}
 N 2900 -140 3120 -140 {}
 N 2900 -200 2900 -140 {}
 N 2860 -200 2900 -200 {}
+C {lab_wire.sym} 2900 -140 0 1 {name=l28 sig_type=std_logic lab=rg}
 C {sky130_fd_pr/nfet3_01v8.sym} 3140 -60 0 1 {name=MK1 L=8 W=2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {sink IU/2} 2980 -75 0 0 0.2 0.2 {}
 N 3120 -30 3120 300 {}
