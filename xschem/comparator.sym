@@ -7,7 +7,10 @@ G {}
 V {}
 S {}
 E {}
-B 4 -80 -60 80 60 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
 L 4 0 -80 0 -60 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 T {VDD} 5 -57 0 0 0.15 0.15 {}
@@ -29,5 +32,5 @@ T {t} -75 4 0 0 0.15 0.15 {}
 L 4 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=tb dir=in}
 T {tb} -75 24 0 0 0.15 0.15 {}
-T {@symname} -80 -85 0 0 0.25 0.25 {}
+T {@symname} -80 -105 0 0 0.25 0.25 {}
 T {@name} -80 65 0 0 0.2 0.2 {}

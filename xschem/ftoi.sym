@@ -7,7 +7,10 @@ G {}
 V {}
 S {}
 E {}
-B 4 -80 -170 80 170 {}
+L 4 -80 -170 80 -170 {}
+L 4 80 -170 80 170 {}
+L 4 80 170 -80 170 {}
+L 4 -80 170 -80 -170 {}
 L 4 0 -190 0 -170 {}
 B 5 -2.5 -192.5 2.5 -187.5 {name=VDD dir=inout}
 T {VDD} 5 -167 0 0 0.15 0.15 {}
@@ -74,5 +77,5 @@ T {selb4} -75 124 0 0 0.15 0.15 {}
 L 4 -100 150 -80 150 {}
 B 5 -102.5 147.5 -97.5 152.5 {name=selb5 dir=in}
 T {selb5} -75 144 0 0 0.15 0.15 {}
-T {@symname} -80 -195 0 0 0.25 0.25 {}
+T {@symname} -80 -215 0 0 0.25 0.25 {}
 T {@name} -80 175 0 0 0.2 0.2 {}

@@ -7,7 +7,10 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -60 60 60 {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
 L 4 0 60 0 80 {}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {VSS} 5 45 0 0 0.15 0.15 {}

@@ -7,7 +7,10 @@ G {}
 V {}
 S {}
 E {}
-B 4 -100 -310 100 370 {}
+L 4 -100 -310 100 -310 {}
+L 4 100 -310 100 370 {}
+L 4 100 370 -100 370 {}
+L 4 -100 370 -100 -310 {}
 L 4 0 -330 0 -310 {}
 B 5 -2.5 -332.5 2.5 -327.5 {name=VDD dir=inout}
 T {VDD} 5 -307 0 0 0.15 0.15 {}

@@ -7,7 +7,10 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -40 60 40 {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
 L 4 0 -60 0 -40 {}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 T {VDD} 5 -37 0 0 0.15 0.15 {}
@@ -23,5 +26,5 @@ T {vbn} -55 4 0 0 0.15 0.15 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=fptat dir=out}
 T {fptat} 55 -6 0 1 0.15 0.15 {}
-T {@symname} -60 -65 0 0 0.25 0.25 {}
+T {@symname} -60 -85 0 0 0.25 0.25 {}
 T {@name} -60 45 0 0 0.2 0.2 {}
