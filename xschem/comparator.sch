@@ -61,12 +61,14 @@ N 280 -10 280 40 {}
 N 280 40 280 70 {}
 N 100 40 190 40 {}
 N 190 40 280 40 {}
+C {lab_wire.sym} 190 40 0 0 {name=l9 sig_type=std_logic lab=da}
 N 520 -10 520 40 {}
 N 520 40 520 70 {}
 N 700 -10 700 40 {}
 N 700 40 700 70 {}
 N 520 40 610 40 {}
 N 610 40 700 40 {}
+C {lab_wire.sym} 610 40 0 0 {name=l10 sig_type=std_logic lab=db}
 C {sky130_fd_pr/nfet3_01v8.sym} 120 100 0 1 {name=MND1 L=8 W=2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {mirror unit, IU/2 each} 20 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 260 100 0 0 {name=MND2 L=8 W=2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

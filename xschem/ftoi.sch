@@ -93,22 +93,27 @@ N 20 -390 20 -350 {}
 N 20 -350 20 -330 {}
 N 20 -350 180 -350 {}
 N 180 -350 180 -330 {}
+C {lab_wire.sym} 180 -350 0 1 {name=l29 sig_type=std_logic lab=v1}
 N 340 -390 340 -350 {}
 N 340 -350 340 -330 {}
 N 340 -350 500 -350 {}
 N 500 -350 500 -330 {}
+C {lab_wire.sym} 500 -350 0 1 {name=l30 sig_type=std_logic lab=v2}
 N 660 -390 660 -350 {}
 N 660 -350 660 -330 {}
 N 660 -350 820 -350 {}
 N 820 -350 820 -330 {}
+C {lab_wire.sym} 820 -350 0 1 {name=l31 sig_type=std_logic lab=v3}
 N 980 -390 980 -350 {}
 N 980 -350 980 -330 {}
 N 980 -350 1140 -350 {}
 N 1140 -350 1140 -330 {}
+C {lab_wire.sym} 1140 -350 0 1 {name=l32 sig_type=std_logic lab=v4}
 N 1300 -390 1300 -350 {}
 N 1300 -350 1300 -330 {}
 N 1300 -350 1460 -350 {}
 N 1460 -350 1460 -330 {}
+C {lab_wire.sym} 1460 -350 0 1 {name=l33 sig_type=std_logic lab=v5}
 T {to the diode (pm), on while sel is low} 1600 -350 0 0 0.2 0.2 {}
 T {minimum size, 0.3 mV at IU; pm and om sit within mV} 1600 -330 0 0 0.2 0.2 {}
 T {to the copy (om), on while selb is low} 1600 -300 0 0 0.2 0.2 {}
