@@ -1,7 +1,7 @@
 * Logic views of the three sequencer leaves (rotator9, rotator5, toggle), for the long
-* whole-circuit benches. The leaves themselves are transistor-level xschem schematics
-* (scripts/draw_sequencers.py); each view here has the same ports and the same next-state
-* logic, in XSPICE digital primitives, so that a bench of the whole loop runs the rotation
+* whole-circuit benches. The leaves themselves are drawn transistor-level xschem schematics;
+* each view here has the same ports and the same next-state logic, in XSPICE digital
+* primitives, so that a bench of the whole loop runs the rotation
 * without the leaves' 464 MOSFETs, which ngspice gets wrong at the decks' 10 ns step and
 * which made each Newton iteration 2.7 times as costly when they were 390 (doc/rotation.md).
 * benches/blocks/sequencers.sp holds the transistor leaves to this logic at every corner,

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {toggle: a flop that takes its own qb; start clears q} -1420 -200 0 0 0.4 0.4 {}
+T {Devices without a note are W 0.42, L 0.15. Every gate switches at most once a clock cycle into a few gate loads,
+so minimum devices are fast enough by two orders and keep the clock load and the switching power small (DR-15).} -1420 -150 0 0 0.25 0.25 {}
 T {clock and start inverters} -1360 -80 0 0 0.3 0.3 {}
 T {master latch (open while ph1 is high)} 0 -80 0 0 0.3 0.3 {}
 T {slave latch (open while ph2 is high)} 760 -80 0 0 0.3 0.3 {}

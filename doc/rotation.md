@@ -48,12 +48,14 @@ and the toggle also runs on fPTAT: on fREF its swap pulled fPTAT to fREF/4 at 0 
 
 ## Sequencers
 
-The sequencer leaves (xschem/rotator9.sch, rotator5.sch, toggle.sch, with symbols) are drawn
-by scripts/draw_sequencers.py from a gate-by-gate description; the schematics are generated
-files. They run from VDD, ahead of the rail filter, so that their edges do not dip
-vdd_core. Each flop is a master-slave pair of static latches, each a clocked inverter into a
-node that a second clocked inverter holds while the first is off; the master is open while
-ph1 is high and the slave while ph2 is high, so the outputs move at the rising edge of ph2.
+The sequencer leaves (xschem/rotator9.sch, rotator5.sch, toggle.sch, with their symbols) are
+drawn xschem schematics. In each, a flop reads left to right as master and slave latch with
+its keepers drawn reversed under the forward gates, and the flops of a ring stand side by
+side in the order the state moves. They run from VDD, ahead of the rail filter, so that their
+edges do not dip vdd_core. Each flop is a master-slave pair of static latches, each a clocked
+inverter into a node that a second clocked inverter holds while the first is off; the master
+is open while ph1 is high and the slave while ph2 is high, so the outputs move at the rising
+edge of ph2.
 
 | Leaf | Ports | Next state | Start | From any power-up state |
 |---|---|---|---|---|
