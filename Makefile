@@ -16,7 +16,7 @@ SHELL := /bin/bash
 # simulations run at once by the sweeps below, which are too long for CI and are recorded in doc/
 JOBS ?= 4
 
-.PHONY: all netlist layout plots picture cosim model sim test unit signoff pending run-times mismatch copy-ratios lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
+.PHONY: all netlist layout plots picture cosim model sim test unit signoff pending run-times mismatch copy-ratios model-sc lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
 
 all: netlist layout cosim model build/bench/kalvin_tick_logic.spice
 
@@ -126,6 +126,10 @@ mismatch: all
 # copy ratios of the rotated mirrors, held and rotating, 20 samples at 0, 35 and 70 C
 copy-ratios: all
 	signoff sim char/copy_ratios.toml copy_ratios -j $(JOBS) --out build/copy_ratios | tee build/copy_ratios.log
+
+# the model's blocks clocked, nominal at tt, 0 and 70 C (doc/model.md)
+model-sc: all
+	signoff sim char/model_sc.toml model_sc -j $(JOBS) --out build/model_sc | tee build/model_sc.log
 
 lockin: all
 	signoff sim char/lockin.toml loop -j $(JOBS) --out build/lockin

@@ -15,8 +15,8 @@ module kalvin_tick_accuracy;
 
     // Conversion constants of the datasheet. C1 leaves the least bow over the three corners'
     // nominal parts (0.31 C); G0 is the trim gain of the model's nominal part at tt.
-    localparam real C1_PER_K = 1.25e-4;
-    localparam real G0_K = 0.0632265;
+    localparam real C1_PER_K = 1.34e-4;
+    localparam real G0_K = 0.0632394;
 
     localparam int  WINDOW = 16384;
     localparam real TRIM_C = 35.0;

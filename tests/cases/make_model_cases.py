@@ -3,7 +3,7 @@
 
 Each case has CS1/CS2 = 2.5, VX = 0.5 V, fREF = 1 MHz and copies of exactly 1/4, so that
 fPTAT = 5000 Hz per mV of dV. dV is 0.2 mV per kelvin of the temperature that the node's
-conversion (C1 = 1.25e-4 per K about 308.15 K) turns back into the wanted reading, plus
+conversion (C1 = 1.34e-4 per K about 308.15 K) turns back into the wanted reading, plus
 the reading errors that a case plants at 0 and 70 C.
 """
 
@@ -11,7 +11,7 @@ import math
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-C1 = 1.25e-4
+C1 = 1.34e-4
 TRIM_K = 308.15
 KELVIN = 273.15
 TEMPS = (0, 35, 70)
