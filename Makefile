@@ -16,7 +16,7 @@ SHELL := /bin/bash
 # simulations run at once by the sweeps below, which are too long for CI and are recorded in doc/
 JOBS ?= 4
 
-.PHONY: all netlist layout picture cosim sim test unit signoff pending run-times mismatch copy-ratios lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
+.PHONY: all netlist layout picture cosim sim test unit counter flow signoff pending run-times mismatch copy-ratios lockin crossings crossings-loop inject-unfiltered settle-no-presets clean
 
 all: netlist layout cosim build/bench/kalvin_tick_logic.spice
 
@@ -62,6 +62,17 @@ unit: build/tb/tick_counter_tb.vvp
 build/tb/tick_counter_tb.vvp: rtl/tick_counter.sv tb/tick_counter_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# The counter's Icarus benches as signoff's counter bench runs them: the self-checking bench
+# around the model's clock source at WINDOW_LOG2 = 14, 10 and 6, and the reset test
+# (failures = N, unknown_outputs = N). Builds and logs in build/counter.
+counter:
+	$(PYTHON) scripts/counter_bench.py --out build/counter
+
+# The stock OpenROAD flow on tick_counter, as signoff's flow bench runs it: slack at the slow
+# and fast corners and the detailed-route violations. Work and results in build/flow.
+flow:
+	bash flow/run.sh
 
 # Bench copy of the top level for the whole-loop benches (loop, cosim, settle, line, inject):
 # the sequencer leaves give way to their logic views (spice/sequencer_logic.spice), which
