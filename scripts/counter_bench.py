@@ -2,8 +2,9 @@
 """Build and run the counter's Icarus benches, and print their figures.
 
 Runs tb/counter_bench.sv (self-checking, around the model's clock source) at WINDOW_LOG2 = 14
-(the product's window, temperature profile at 1.8 V) and at 10 and 6 (the profile at 1.62, 1.8
-and 1.98 V), and tb/counter_reset_test.sv, all four at once. Prints
+(the product's window: part of the temperature profile from the model at 1.8 V, and the mode,
+reset, dead-VCO, ceiling and saturation cases on bench clocks) and at 8 and 6 (every case, the
+profile at 1.62, 1.8 and 1.98 V), and tb/counter_reset_test.sv, all five at once. Prints
 
     failures = N          the sum of the bench runs' failed checks
     unknown_outputs = N   the reset test's unknown output samples
@@ -21,8 +22,13 @@ import time
 
 BENCH_RUNS = [
     # name, parameters of counter_bench
-    ("bench_w14", {"WINDOW_LOG2": 14, "ALL_SUPPLIES": 0}),
-    ("bench_w10", {"WINDOW_LOG2": 10}),
+    # the product's window: part of the profile from the model (0, 35 and 70 C and a ramp back
+    # at 1.8 V); then tm, reset, the dead VCO, the ceiling and saturation on bench clocks
+    ("bench_w14_model", {"WINDOW_LOG2": 14, "ALL_SUPPLIES": 0, "STEP_C": 35.0, "RAMP_WINDOWS": 4,
+                         "MODES": 0, "DEAD_VCO": 0, "CLOCKS": 0}),
+    ("bench_w14_clocks", {"WINDOW_LOG2": 14, "USE_MODEL": 0, "PROFILE": 0}),
+    # shorter windows: everything, with the profile from the model at 1.62, 1.8 and 1.98 V
+    ("bench_w8", {"WINDOW_LOG2": 8}),
     ("bench_w6", {"WINDOW_LOG2": 6, "RAMP_WINDOWS": 64}),
 ]
 

@@ -27,6 +27,13 @@ module counter_bench;
     parameter int HOLD_WINDOWS = 3;    // windows at each step of the profile
     parameter int RAMP_WINDOWS = 8;    // windows of the slow ramp from 70 C back to 0 C
     parameter int ALL_SUPPLIES = 1;    // the profile at 1.62, 1.8 and 1.98 V, or at 1.8 V alone
+    parameter real STEP_C      = 17.5; // temperature steps of the profile
+    parameter int USE_MODEL    = 1;    // 0: a 280 kHz bench clock stands for the model (no profile)
+    // sections of the run
+    parameter int PROFILE      = 1;    // temperature profile, from the model
+    parameter int MODES        = 1;    // both tm edges from lock, a tm pulse, reset mid-window
+    parameter int DEAD_VCO     = 1;    // fptat held low and high, tm toggled at count 0, reset
+    parameter int CLOCKS       = 1;    // DR-5's cases, the VCO ceiling, the N/8 bound, saturation
 
     localparam int N        = 1 << WINDOW_LOG2;
     localparam int HISTORY  = 1 << (WINDOW_LOG2 + 3);
@@ -53,11 +60,24 @@ module counter_bench;
     real  vdd = 1.8;
     logic model_clk;
 
+    // The model costs about 55 CPU seconds per simulated second (each half period evaluates
+    // its fPTAT), and it runs whether or not the bench listens to it, so runs without the
+    // profile can put a plain 280 kHz clock in its place.
+    if (USE_MODEL) begin : with_model
 `ifdef MODEL_PARAMS
-    kalvin_tick_fptat #(.PARAMS(`MODEL_PARAMS)) model (.temp_c(temp_c), .vdd(vdd), .fptat(model_clk));
+        kalvin_tick_fptat #(.PARAMS(`MODEL_PARAMS)) model (
+            .temp_c(temp_c), .vdd(vdd), .fptat(model_clk));
 `else
-    kalvin_tick_fptat model (.temp_c(temp_c), .vdd(vdd), .fptat(model_clk));
+        kalvin_tick_fptat model (.temp_c(temp_c), .vdd(vdd), .fptat(model_clk));
 `endif
+    end else begin : without_model
+        initial forever begin
+            model_clk = 1'b1;
+            #1530.6;
+            model_clk = 1'b0;
+            #2040.8;
+        end
+    end
 
     // the bench's own clock, 3:4 duty as the ring's
     real  bench_period_ns = 100000.0;
@@ -390,10 +410,10 @@ module counter_bench;
         settle_point();
         vdd = supply;
         temp_c = 0.0;
-        $display("profile at %.2f V: 0 C, steps to 70 C, ramp back to 0 C over %0d windows",
-                 supply, RAMP_WINDOWS);
+        $display("profile at %.2f V: 0 C, steps of %.1f C to 70 C, ramp back to 0 C over %0d windows",
+                 supply, STEP_C, RAMP_WINDOWS);
         wait_windows(HOLD_WINDOWS);
-        for (t = 17.5; t <= 70.0; t = t + 17.5) begin
+        for (t = STEP_C; t <= 70.0; t = t + STEP_C) begin
             to_mid_window();
             temp_c = t;
             wait_windows(HOLD_WINDOWS);
@@ -410,10 +430,13 @@ module counter_bench;
     endtask
 
     initial begin : run
-        real started_ns;
         int least;
         least = N / 8;
-        $display("counter_bench: WINDOW_LOG2 %0d, N %0d", WINDOW_LOG2, N);
+        if (USE_MODEL)
+            $display("counter_bench: WINDOW_LOG2 %0d, N %0d, fptat from the model", WINDOW_LOG2, N);
+        else
+            $display("counter_bench: WINDOW_LOG2 %0d, N %0d, a 280 kHz bench clock in place of the model",
+                     WINDOW_LOG2, N);
 
         // reset from time zero, released with the model running at 27 C, 1.8 V
         #3300;
@@ -421,106 +444,123 @@ module counter_bench;
         wait_windows(3);
 
         // temperature profile at each supply
-        if (ALL_SUPPLIES) profile_at(1.62);
-        profile_at(1.8);
-        if (ALL_SUPPLIES) profile_at(1.98);
+        if (PROFILE && USE_MODEL) begin
+            if (ALL_SUPPLIES) profile_at(1.62);
+            profile_at(1.8);
+            if (ALL_SUPPLIES) profile_at(1.98);
+        end
 
-        // both tm edges from the locked state, at 35 C and 1.8 V
-        settle_point();
-        temp_c = 35.0;
-        vdd = 1.8;
-        wait_windows(3);
-        $display("tm rises from lock, then falls from lock");
-        to_mid_window();
-        set_tm(1'b1);
-        wait_windows(3);
-        to_mid_window();
-        set_tm(1'b0);
-        wait_windows(3);
-
-        // a tm pulse within one window: the count before it must not raise lock
-        $display("tm pulse of 8 cycles from lock");
-        to_mid_window();
-        set_tm(1'b1);
-        wait_cycles(8);
-        #100;
-        set_tm(1'b0);
-        wait_windows(3);
-
-        // reset in the middle of a window, from lock, released while fptat runs
-        $display("reset in the middle of a window");
-        to_mid_window();
-        assert_reset(123);
-        wait_cycles(3);
-        release_reset();
-        wait_windows(3);
-
-        // dead VCO: held low from lock, tm toggled while the count is 0, held high, reset with it
-        // held, then running again
-        $display("dead VCO: held low, tm toggled at count 0, held high, reset, restart");
-        to_mid_window();
-        set_source(HELD_LOW, 0.0);
-        wait_windows(3);
-        to_mid_window();
-        set_tm(1'b1);
-        wait_windows(2);
-        to_mid_window();
-        set_tm(1'b0);
-        wait_windows(2);
-        settle_point();
-        set_source(HELD_HIGH, 0.0);
-        wait_windows(3);
-        to_mid_window();
-        assert_reset(0);
-        wait_cycles(5);
-        release_reset();
-        wait_cycles(3 * N);
-        settle_point();
-        set_source(MODEL, 0.0);
-        wait_windows(3);
-
-        // the bench's own clock: DR-5's cases, the VCO ceiling, the N/8 bound, counts one apart
-        bench_clock(2222.2, 3, "450 kHz with 3:4 duty");
-        bench_clock(469.5, 3, "2.13 MHz");
-        bench_clock(333.4, 3, "3 MHz, the VCO ceiling");
-        bench_clock(period_for_counts(least - 0.5), 4, "counts alternate N/8 - 1 and N/8");
-        bench_clock(period_for_counts(least + 0.5), 4, "counts alternate N/8 and N/8 + 1");
-        bench_clock(period_for_counts(N * 0.3 + 0.5), 4, "counts alternate, one apart");
-        to_mid_window();
-        set_tm(1'b1);
-        $display("test mode, counts one apart");
-        settle_point();
-        set_source(BENCH, period_for_counts(4 * N * 0.3 + 0.5));
-        wait_windows(3);
-        if (CAN_SATURATE) begin
-            $display("test mode, counts alternate 65534 and 65535 (saturation)");
+        if (MODES) begin
+            // both tm edges from the locked state, at 35 C and 1.8 V
             settle_point();
-            set_source(BENCH, 1000.0 * 4 * N / 65534.5);
-            wait_windows(4);
-            $display("test mode at the VCO ceiling: saturated counts");
-            settle_point();
-            set_source(BENCH, 333.4);
+            temp_c = 35.0;
+            vdd = 1.8;
+            wait_windows(3);
+            $display("tm rises from lock, then falls from lock");
+            to_mid_window();
+            set_tm(1'b1);
+            wait_windows(3);
+            to_mid_window();
+            set_tm(1'b0);
+            wait_windows(3);
+
+            // a tm pulse within one window: the count before it must not raise lock
+            $display("tm pulse of 8 cycles from lock");
+            to_mid_window();
+            set_tm(1'b1);
+            wait_cycles(8);
+            #100;
+            set_tm(1'b0);
+            wait_windows(3);
+
+            // reset in the middle of a window, from lock, released while fptat runs
+            $display("reset in the middle of a window");
+            to_mid_window();
+            assert_reset(123);
+            wait_cycles(3);
+            release_reset();
             wait_windows(3);
         end
-        to_mid_window();
-        set_tm(1'b0);
-        settle_point();
-        set_source(MODEL, 0.0);
-        wait_windows(3);
 
-        // coverage the lock rule needs
+        if (DEAD_VCO) begin
+            // dead VCO: held low from lock, tm toggled while the count is 0, held high, reset
+            // with it held, then running again
+            $display("dead VCO: held low, tm toggled at count 0, held high, reset, restart");
+            to_mid_window();
+            set_source(HELD_LOW, 0.0);
+            wait_windows(3);
+            to_mid_window();
+            set_tm(1'b1);
+            wait_windows(2);
+            to_mid_window();
+            set_tm(1'b0);
+            wait_windows(2);
+            settle_point();
+            set_source(HELD_HIGH, 0.0);
+            wait_windows(3);
+            to_mid_window();
+            assert_reset(0);
+            wait_cycles(5);
+            release_reset();
+            wait_cycles(3 * N);
+            settle_point();
+            set_source(MODEL, 0.0);
+            wait_windows(3);
+        end
+
+        if (CLOCKS) begin
+            // the bench's own clock: DR-5's cases, the VCO ceiling, the N/8 bound, counts one
+            // apart, and in test mode counts one apart and saturation
+            bench_clock(2222.2, 3, "450 kHz with 3:4 duty");
+            bench_clock(469.5, 3, "2.13 MHz");
+            bench_clock(333.4, 3, "3 MHz, the VCO ceiling");
+            bench_clock(period_for_counts(least - 0.5), 4, "counts alternate N/8 - 1 and N/8");
+            bench_clock(period_for_counts(least + 0.5), 4, "counts alternate N/8 and N/8 + 1");
+            bench_clock(period_for_counts(N * 0.3 + 0.5), 4, "counts alternate, one apart");
+            to_mid_window();
+            set_tm(1'b1);
+            $display("test mode, counts one apart");
+            settle_point();
+            set_source(BENCH, period_for_counts(4 * N * 0.3 + 0.5));
+            wait_windows(3);
+            if (CAN_SATURATE) begin
+                $display("test mode, counts alternate 65534 and 65535 (saturation)");
+                settle_point();
+                set_source(BENCH, 1000.0 * 4 * N / 65534.5);
+                wait_windows(4);
+                $display("test mode at the VCO ceiling: saturated counts");
+                settle_point();
+                set_source(BENCH, 333.4);
+                wait_windows(3);
+            end
+            to_mid_window();
+            set_tm(1'b0);
+            settle_point();
+            set_source(MODEL, 0.0);
+            wait_windows(3);
+        end
+
+        // coverage that the sections run must give
         check(cover_windows > 0, "coverage: no window checked");
-        check(cover_test_windows > 0, "coverage: no test-mode window");
         check(cover_lock_raised > 0, "coverage: lock never raised");
         check(cover_lock_one_apart > 0, "coverage: lock never decided on counts one apart");
-        check(cover_lock_disagree > 0, "coverage: lock never refused for counts more than one apart");
-        check(cover_below_least > 0, "coverage: lock never refused below N/8");
-        check(!CAN_SATURATE || cover_saturated > 0, "coverage: lock never refused at saturation");
-        check(cover_fresh_agree > 0, "coverage: no first window after a restart that agreed with the count before it");
-        check(cover_tm_rise_locked > 0, "coverage: tm never rose from lock");
-        check(cover_tm_fall_locked > 0, "coverage: tm never fell from lock");
-        check(cover_reset_locked > 0, "coverage: reset never asserted from lock");
-        check(cover_dead > 0, "coverage: no window with a dead VCO");
+        if (MODES || CLOCKS)
+            check(cover_test_windows > 0, "coverage: no test-mode window");
+        if (MODES) begin
+            check(cover_fresh_agree > 0, "coverage: no first window after a restart that agreed with the count before it");
+            check(cover_tm_rise_locked > 0, "coverage: tm never rose from lock");
+            check(cover_tm_fall_locked > 0, "coverage: tm never fell from lock");
+            check(cover_reset_locked > 0, "coverage: reset never asserted from lock");
+        end
+        if (DEAD_VCO) begin
+            check(cover_dead > 0, "coverage: no window with a dead VCO");
+            check(cover_below_least > 0, "coverage: lock never refused below N/8");
+        end
+        if (CLOCKS) begin
+            check(cover_lock_disagree > 0, "coverage: lock never refused for counts more than one apart");
+            check(cover_below_least > 0, "coverage: lock never refused below N/8");
+            check(!CAN_SATURATE || cover_saturated > 0, "coverage: lock never refused at saturation");
+        end
 
         $display("coverage: %0d windows (%0d in test mode, %0d dead), lock raised %0d times, on counts one apart %0d, refused apart %0d, below N/8 %0d, saturated %0d, fresh windows agreeing %0d; tm rise/fall from lock %0d/%0d, reset from lock %0d",
                  cover_windows, cover_test_windows, cover_dead, cover_lock_raised,
