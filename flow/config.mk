@@ -22,12 +22,13 @@ export HOLD_SLACK_MARGIN = 0.1
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
-# CPU: one thread (eight took 3.6 times the CPU for the same work on this small block), and
-# no timing-driven global placement (475 CPU seconds; the block has 300 ns to spare at 3 MHz).
-# Routability-driven placement stays: without it detailed routing needed its stubborn-tiles
-# pass and took 3.4 times as long.
-# A site of padding each side of a cell eases pin access and detailed routing (203 CPU
-# seconds for the flow in place of 254 to 275).
+# CPU time, measured on this block (whole flow to the final report; the first two runs at
+# 40 % utilisation and a density of 0.65):
+#  - eight threads with timing- and routability-driven global placement: 941 CPU seconds, of
+#    which global placement 614 and the two pin-access passes 80 to 85 each (57 to 68 on one);
+#  - one thread, neither driven: 583, as detailed routing then needed its stubborn-tiles pass;
+#  - one thread, routability-driven only: 254; with a site of padding beside each cell: 203.
+# The block has over 300 ns of setup slack at 3 MHz, so timing-driven placement buys nothing.
 export NUM_CORES = 1
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 1

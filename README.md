@@ -136,8 +136,9 @@ the command and the commit that made them. `JOBS` sets how many simulations run 
 
 Tools needed: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off,
 and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice with XSPICE
-and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Python 3 and GNU make, and the
-sky130A kit under `$PDK_ROOT`. `make picture` redraws `doc/ptat_core_layout.png` with KLayout.
+and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and GNU make, and the sky130A kit under
+`$PDK_ROOT`. `make picture` redraws `doc/ptat_core_layout.png` with KLayout.
 
 `.ci/run` prints its wall and CPU minutes last, and `make run-times` each bench's minutes from
 the time that every deck prints. In CI of commit 5bdf318, eight runs at a time on 8 cores, the
@@ -162,7 +163,8 @@ every run took about 18 % longer, so the machine's speed varies by that much bet
 | `cosim/tick_cosim.sv` | counter with N = 64 for d_cosim, one input and one output vector |
 | `benches/` | sign-off decks; `benches/blocks/` holds block characterisation decks for hand runs |
 | `scripts/` | measurements that read simulation output (co-simulation windows, settling, trimmed error, lock-in steps) |
-| `tb/` | directed checks of the counter |
+| `tb/` | the counter's directed checks, its self-checking bench around the model and its reset test (doc/counter.md) |
+| `flow/` | the stock OpenROAD flow on the counter: its configuration, constraints, run script and timing report (doc/counter.md) |
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `char/` | characterisation configurations run by make targets, outside CI |
@@ -190,3 +192,35 @@ Trim: hold the part at 35 C, raise tm, wait for lock and read count. Any change 
 count, valid and lock, and lock returns only after two complete windows in the new mode, so the
 reading always comes from a test-mode window. The node stores G = 4 × 308.15 K / count and
 reports T = G·count − 273.15 in normal mode.
+
+## Counter benches and flow
+
+Three checks of the counter run in `signoff run` besides `make unit`'s directed checks and the
+co-simulation; `doc/counter.md` describes each and holds their figures.
+
+    make counter    # python3 scripts/counter_bench.py: failures = N, unknown_outputs = N
+    make flow       # bash flow/run.sh: slack at both corners, route violations
+
+- **Self-checking bench** (`tb/counter_bench.sv`, signoff's counter bench, row counter_failures).
+  fptat comes from the model's clock source (`kalvin_tick_fptat`, typical parameters) over
+  0 C, steps to 70 C and a slow ramp back, at 1.62, 1.8 and 1.98 V, or from the bench: held for
+  a dead VCO, and its own clocks for 450 kHz with 3:4 duty, 2.13 MHz, the 3 MHz ceiling, the N/8
+  bound, counts one apart and saturation. It checks every window's count against the edges it
+  counted itself (±1), valid and the window length (4·N with tm), lock against the rule at
+  every cycle, both tm edges from lock (restart, previous count invalid), reset in the middle of
+  a window, and coverage of each branch of the lock rule. It runs at WINDOW_LOG2 = 14 (part of
+  the profile from the model; the other cases on bench clocks) and at 8 and 6 (everything).
+- **Reset test** (`tb/counter_reset_test.sv`, row counter_unknowns): count, valid and lock of four
+  counters sampled at every clk_ref edge and every output change from the first edge after reset
+  is asserted, with fptat stopped and running; each unknown sample counts.
+- **Flow** (`flow/`, signoff's flow bench, rows flow_*): OpenROAD-flow-scripts on sky130hd with
+  CORNERS = slow fast (ss_n40C_1v60, ff_n40C_1v95), a 5 % derate, clk_ref at 1 MHz, fptat as
+  its own clock at 3 MHz, and the crossing cut only at the first stage of the two-flop
+  synchronisers; work and results in `build/flow`.
+- **Fault** `tests/faults/lock_equality.patch` (lock on equal counts): the counter bench reads
+  92 failures on it.
+
+Figures of commit a8c5097, with the model of main c849c8e: failures 0 (bench, four runs) and
+unknown outputs 0 (15,508 samples), in 53 to 59 CPU seconds and 25 to 31 s of wall time for all
+five runs; setup and hold slack 323.949 and 0.172 ns at the slow corner, 330.670 and 0.132 ns at
+the fast corner, no detailed-route violation, in 3.4 wall and 3.4 CPU minutes (one thread).
