@@ -220,7 +220,9 @@ co-simulation; `doc/counter.md` describes each and holds their figures.
 - **Fault** `tests/faults/lock_equality.patch` (lock on equal counts): the counter bench reads
   92 failures on it.
 
-Figures of commit a8c5097, with the model of main c849c8e: failures 0 (bench, four runs) and
-unknown outputs 0 (15,508 samples), in 53 to 59 CPU seconds and 25 to 31 s of wall time for all
-five runs; setup and hold slack 323.949 and 0.172 ns at the slow corner, 330.670 and 0.132 ns at
-the fast corner, no detailed-route violation, in 3.4 wall and 3.4 CPU minutes (one thread).
+Figures of `make counter` and `make flow` on commit 3159bdd, with the model of main c849c8e:
+failures 0 (bench, four runs) and unknown outputs 0 (15,508 samples), in 53 to 59 CPU seconds
+and 25 to 33 s of wall time for all five runs; setup and hold slack 323.949 and 0.172 ns at the
+slow corner, 330.670 and 0.132 ns at the fast corner, no detailed-route violation, in 2.9 wall
+and 2.9 CPU minutes on one thread (3.4 to 3.6 in earlier runs of the same flow beside other
+work).

@@ -48,9 +48,9 @@ second at 300 kHz, and runs whether or not fptat listens to it. At the product's
 windows last 16.4 ms (65.5 ms in test mode), the model drives only the profile; the cases of the
 logic run there on bench clocks, and on the model at the shorter windows.
 
-Figures, commit a8c5097 (the model of main c849c8e): `failures = 0`. The five runs together took
-53 to 59 CPU seconds and 25 to 31 s of wall time; bench_w14_clocks 24 s, bench_w14_model 23 s,
-bench_w8 3 s, bench_w6 3 s, the reset test 0.4 s.
+Figures, commits a8c5097 and 3159bdd (the model of main c849c8e): `failures = 0`. The five runs
+together took 53 to 59 CPU seconds and 25 to 33 s of wall time; alone, bench_w14_clocks took
+24 s, bench_w14_model 23 s, bench_w8 3 s, bench_w6 3 s and the reset test 0.4 s.
 
 | Run | Windows checked | Lock raised | On counts one apart | Refused: apart / below N/8 / saturated | Checks |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ fptat already at 3 MHz, released, tm raised and lowered, and reset again while r
 output (count, valid, lock) of each counter is sampled 1 ns after every clk_ref edge and 1 ps
 after every change of an output, from the first clk_ref edge after reset is asserted; each
 unknown sample (X or Z in any bit) counts. The test stops with an error if the short counters
-ran fewer than four windows or locked fewer than twice. Figure, commit a8c5097:
+ran fewer than four windows or locked fewer than twice. Figure, commits a8c5097 and 3159bdd:
 `unknown_outputs = 0` in 15,508 samples.
 
 ## The planted fault
@@ -113,8 +113,9 @@ violation count from its metrics. Everything stays in `build/flow`, which it emp
   be timed. rst_n (asynchronous assertion, synchronised release) and tm (two-flop synchroniser)
   are false paths from their ports; the outputs have 200 ns of output delay to clk_ref.
 
-Figures, commit a8c5097 (`make flow`; the same through `signoff sim signoff/kalvin_tick.toml
-flow --corner tt`):
+Figures, `make flow` on commit 3159bdd (the same to the last digit as through `signoff sim
+signoff/kalvin_tick.toml flow --corner tt` on commit 6e5167f, whose flow differs only in
+comments):
 
 | Figure | Value |
 |---|---|
@@ -125,6 +126,7 @@ flow --corner tt`):
 | route_violations | 0 |
 
 The setup slack is that of the fptat domain at 3 MHz (about 9 ns of logic in 333 ns). The run
-took 3.4 wall minutes and 3.4 CPU minutes on one thread (3.5 and 3.6 beside the counter bench);
+took 2.9 wall minutes and 2.9 CPU minutes on one thread (earlier runs of the same flow 3.4 to
+3.6, beside other work);
 pin access, done once for global and once for detailed routing, is 1.4 to 1.8 of them.
 `flow/config.mk` records what each setting saved.
