@@ -3,8 +3,9 @@
 .include build/bench/kalvin_tick_logic.spice
 .include spice/sequencer_logic.spice
 
-* KLU: about 12 % less CPU than Sparse 1.3 on the whole loop, figures within their noise
-.option klu
+* Sparse 1.3, not KLU: with KLU a change of device order alone in ptat_gen's netlist made the
+* first 15 us of the whole loop take 36 times the Newton iterations
+* (doc/failures/kalvin_tick-klu-device-order.md)
 
 xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 

@@ -2,7 +2,7 @@
 * Inlined by scripts/agreement.py after the kit, the leaves and the temperature.
 .include build/bench/kalvin_tick_logic.spice
 .include spice/sequencer_logic.spice
-.option klu
+* Sparse 1.3, as in the whole-loop decks (doc/failures/kalvin_tick-klu-device-order.md)
 
 xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 

@@ -157,12 +157,13 @@ every run took about 18 % longer, so the machine's speed varies by that much bet
 |---|---|
 | `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen, clkgen_ptat, and the sequencers rotator9, rotator5 and toggle with their symbols |
 | `spice/kalvin_tick.spice` | top level: the leaves, their wiring and its estimated load |
-| `spice/sequencer_logic.spice` | logic views of the three sequencers, which the whole-loop benches run in their place (doc/rotation.md) |
+| `spice/sequencer_logic.spice` | behavioural views of the three sequencers, which the whole-loop benches run in their place (doc/rotation.md) |
+| `model/` | the SystemVerilog model: the loop balance from the blocks' parameters, the fPTAT clock source, and the trim and reading (doc/model.md) |
 | `layout/` | Magic script that draws ptat_core, and the KLayout script for its picture |
 | `rtl/tick_counter.sv` | frequency counter |
 | `cosim/tick_cosim.sv` | counter with N = 64 for d_cosim, one input and one output vector |
 | `benches/` | sign-off decks; `benches/blocks/` holds block characterisation decks for hand runs |
-| `scripts/` | measurements that read simulation output (co-simulation windows, settling, trimmed error, lock-in steps) |
+| `scripts/` | measurements that read simulation output (co-simulation windows, settling, trimmed error, lock-in steps), the model's block operating points, the agreement bench, and the datasheet's plots |
 | `tb/` | the counter's directed checks, its self-checking bench around the model and its reset test (doc/counter.md) |
 | `flow/` | the stock OpenROAD flow on the counter: its configuration, constraints, run script and timing report (doc/counter.md) |
 | `tests/` | unit tests of the scripts, their cases and the planted faults |
@@ -191,7 +192,9 @@ N/8 and saturation.
 Trim: hold the part at 35 C, raise tm, wait for lock and read count. Any change of tm clears
 count, valid and lock, and lock returns only after two complete windows in the new mode, so the
 reading always comes from a test-mode window. The node stores G = 4 × 308.15 K / count and
-reports T = G·count − 273.15 in normal mode.
+reports T = x·(1 + C1·(x − 308.15 K)) − 273.15 with x = G·count in normal mode, where
+C1 = 1.34e-4 /K takes out the bow of the core's η for every part (doc/model.md,
+doc/datasheet.md).
 
 ## Counter benches and flow
 

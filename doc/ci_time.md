@@ -54,6 +54,13 @@ after this one compares the first and the last.
 | Inject in 745 us, not 930 us: clean from 180 us, the square wave from 350 us, its second phase from 570 us | −20 % of simulated time; its runs cost more per microsecond than the others, most likely because every edge of the square wave is a breakpoint | `signoff sim` of inject at three corners on 2772c19 |
 | ptat_start stays on Sparse 1.3 | with KLU its ff_hot runs had not finished after 5 minutes (CI of 2772c19), where Sparse 1.3 takes under 2 (doc/failures/ptat_start-klu-stall.md) | `signoff sim` of ptat_start at ff_hot, both solvers |
 
+Later, with the model, agreement, counter and flow benches added to CI, two more changes:
+
+| Change | CPU effect | Runs |
+|---|---|---|
+| Sequencer views built from smooth controlled sources and capacitors, in place of XSPICE digital primitives (spice/sequencer_logic.spice) | 10,088 time points and 39.0 s for the first 60 us of the loop at tt, against 16,380 and 57.2 s with the XSPICE views, both on Sparse 1.3 (−32 %); the sequencer bench still reads 0 us of mismatch against the transistor leaves at tt | hand runs of the loop netlist at tt on commit af26144; `signoff sim` of sequencers at tt |
+| Whole-loop decks back on Sparse 1.3 | KLU took 36 times the Newton iterations once ptat_gen's devices were reordered by the redrawn schematic (doc/failures/kalvin_tick-klu-device-order.md); with the old order KLU read 49.1 s for the same 60 us, so Sparse 1.3 costs about 16 % against KLU at its best | the same hand runs |
+
 Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt unless said:
 
 - Device bypass (`.option bypass=1`): −29 % CPU, but fPTAT read 281.74 kHz against 278.34 in

@@ -1,0 +1,19 @@
+# Whole loop: KLU needs many Newton iterations after ptat_gen's devices were reordered
+
+After the leaf schematics were redrawn with wires, the loop bench at tt ran more than 25 minutes
+instead of about 9, with the same devices, parameters and connections (netgen matches every
+leaf against its earlier netlist, and the sorted device lines are equal). Only the order of
+the devices in the netlists, and the internal net names, had changed.
+
+Swapping one leaf at a time between the old and the new netlists over the first 15 us of the
+loop showed that ptat_gen's new device order alone was the cause. With KLU the run took
+388,875 Newton iterations for 12,293 time points, against 10,638 for 3,105 with the old order
+(283.6 s against 10.5 s). The same new netlist with its ptat_gen devices put back into the old
+order took 9.9 s with KLU, and the new netlist with Sparse 1.3 took 11.2 s. The behavioural
+sequencer views with KLU were as slow again on the new order.
+
+KLU's factorisation on this circuit depends on the device order in a way that a harmless
+edit can upset, as it stalled the start-up bench at ff_hot before
+(doc/failures/ptat_start-klu-stall.md). The whole-loop decks (loop, cosim, settle, line,
+inject and the agreement bench's loop) are back on Sparse 1.3. The sequencer bench and the
+model's operating points keep KLU, whose runs were checked after the redraw.
