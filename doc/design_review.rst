@@ -39,7 +39,9 @@ runs of that deck with the same kit models. The corner is tt unless another is n
        four-switch tree before it (commit 1d23268) read +1.77 C. The copy-ratio deck, 20
        samples at 0, 35 and 70 C (commit 4999512): σ of the IPTAT/4 copy 4.56, 4.22 and
        3.96 % held, 0.25, 0.23 and 0.21 % rotating. The model bench that prints each copy
-       ratio and joins them: not run (the model is not built).
+       ratio and joins them: the model bench prints the IPTAT/4 copy, comparator and IOUT/4
+       copy errors of each sample at 0, 35 and 70 C, and its trimmed_error row gives the
+       3σ error at each corner (``doc/model.md``, README).
    * - DR-2
      - The OTA output cannot reach an nfet_01v8_lvt follower gate at ff and 70 C.
      - blocking
@@ -94,8 +96,13 @@ runs of that deck with the same kit models. The corner is tt unless another is n
    * - DR-7
      - Model runs at 15 temperatures overrun the CI budget.
      - serious
-     - Blocks characterised at 0, 35 and 70 C only.
-     - Not run yet (the model is not built). One whole-loop run is timed in the README.
+     - Blocks characterised at 0, 35 and 70 C only, each as the DC operating points of its
+       rotation states (revision 3 of the plan), not as a transient; the model passes a
+       quadratic through the three temperatures (``doc/model.md``).
+     - A model run takes about 11 CPU seconds (``signoff sim`` of the model bench at tt, 20
+       samples, commit c849c8e tree), so the 60 runs of the trimmed_error row and the 60 of
+       the planted start-up fault cost about 22 CPU minutes in CI. The whole CI time is in
+       the README and ``doc/ci_time.md``.
    * - DR-8
      - The frequency-loop crossover was overstated, so settling took up to 157 us.
      - minor
@@ -109,7 +116,10 @@ runs of that deck with the same kit models. The corner is tt unless another is n
      - Lock needs both counts between N/8 and saturation; reset and any tm change mark the
        previous count invalid.
      - ``tb/tick_counter_tb.sv``: fPTAT held low for three windows, and tm toggled from the
-       locked state.
+       locked state. The counter bench (``tb/counter_bench.sv``, row counter_failures) checks
+       lock against the rule at every cycle, with a dead VCO, both tm edges from lock and
+       reset in a window, and fails itself if a branch of the rule was never exercised
+       (``doc/counter.md``).
    * - DR-10
      - CB2 of 10 × CS2 gives a 45 mV step at X.
      - minor
@@ -179,10 +189,13 @@ runs of that deck with the same kit models. The corner is tt unless another is n
      - One conversion constant c1 cannot remove the symmetric part of the bow, so 0.33 C is
        left at both ends, not 0.2 C.
      - minor
-     - The budget carries 0.33 C. The conversion and its constant belong to the model, which
-       is not built yet.
-     - Model bench printing the residual at 0, 35 and 70 C at each corner: not run yet (the
-       model is not built). Listed in signoff/pending.
+     - The budget carries 0.33 C. The node's conversion uses C1 = 1.34e-4 /K for every part
+       and corner, the value that leaves the least bow over the three corners' nominal parts
+       in the model (``doc/model.md``).
+     - 0.31 C of residual bow from 0 to 70 C at 1.62, 1.8 and 1.98 V over the three nominal
+       parts (model runs of commit 04461d7 without mismatch). The agreement bench prints
+       the nominal part's bow at 0, 35 and 70 C at each corner in CI (rows bow_0c, bow_35c,
+       bow_70c).
    * - DR-15
      - The rotators' power (about 0.35 uW) is not in the budget, and their edges dip
        vdd_core by about 9 mV if they share it.

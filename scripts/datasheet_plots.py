@@ -89,7 +89,12 @@ def fptat_temperature(rows, label, path):
 
 def trimmed_error(rows, label, path):
     fig, axes = figure(label)
-    for corner in CORNERS:
+    # signoff draws the samples of a row without corners at the typical corner alone
+    sampled = [corner for corner in CORNERS
+               if any(where.split()[0] == corner and "sample" in where for where, _ in rows.get("trimmed_error_0c", []))]
+    if not sampled:
+        raise PlotError("no mismatch samples of trimmed_error_0c")
+    for corner in sampled:
         for index, sample in enumerate(samples(rows, "trimmed_error_0c", corner)):
             errors = [pick(rows, f"trimmed_error_{temp}c", corner, sample) for temp in TEMPS]
             axes.plot(list(TEMPS), errors, color=COLOURS[corner], alpha=0.5, linewidth=0.8,
@@ -98,7 +103,7 @@ def trimmed_error(rows, label, path):
         axes.axhline(limit, color="0.3", linestyle="--", linewidth=0.8)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("error after trim at 35 C (C)")
-    axes.set_title("Trimmed error of every mismatch sample, 1.8 V (model)", fontsize=10)
+    axes.set_title(f"Trimmed error of every mismatch sample at {', '.join(sampled)}, 1.8 V (model)", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     fig.tight_layout()

@@ -55,8 +55,11 @@ the injection row at ff_hot, which stands in signoff/pending
 | Sequencer leaves against their logic views | 0 us | 0 at tt, ss_cold, ff_hot | sequencers (project's row) |
 | CS1:CS2 against 14:6, extracted | ≤ 1 % | 0.62 % tt, 0.54 % ss_cold, 0.70 % ff_hot | caps (signoff/ptat_core.toml) |
 | ptat_core DRC, LVS, extraction | clean, match | clean, match | signoff/ptat_core.toml |
-| Trimmed and untrimmed error, model agreement | | not built | model, agreement |
-| Counter bench, reset test, flow slack and violations | | not built | counter, flow |
+| Trimmed error, 20 samples, 3σ (model; CI of c7e82e3) | ≤ 2.5 C (stretch 1.5) | 0.51 tt, 0.47 ss_cold, 0.67 C ff_hot | model |
+| Untrimmed error, 20 samples, 3σ (model; CI of c7e82e3) | reported | −0.8 to +3.8 tt, −1.6 to +5.1 ss_cold, −1.7 to +5.2 C ff_hot | model |
+| Model against the loop, fPTAT(70 C)/fPTAT(0 C) | ≤ 0.3 % | 0.196 tt, 0.261 ss_cold, 1.417 % ff_hot (missed, pending; hand run with the logic views, doc/model.md) | agreement |
+| Counter bench, reset test (CI of c7e82e3) | 0, 0 | 0 failures, 0 unknown outputs | counter |
+| Counter after the stock flow, 5 % derate (CI of c7e82e3) | ≥ 0 ns, 0 | setup 323.95 / 330.67 ns, hold 0.172 / 0.132 ns (slow / fast), 0 route violations | flow |
 
 The injection figure is printed for two phases of the square wave, and the two differ by 0.015
 to 0.050 %. A longer hand run at ff_hot (doc/failures/ptat_gen-switch-injection.md) puts the
@@ -97,6 +100,12 @@ views at every corner, because ngspice computes the leaves wrongly at the decks'
 they would triple the cost of each loop run.
 Every unmet row and every part not yet built is listed, with its reason, in `signoff/pending`,
 which CI prints.
+
+The model, agreement, counter and flow figures are from CI of commit c7e82e3, which was red:
+its sequencer bench timed out at ff_hot with behavioural sequencer views that were then taken
+back (doc/ci_time.md), and the rest of its whole-loop figures are those of those views, not
+quoted here. No CI has run on the commit after it. The datasheet is `doc/datasheet.md`, and
+the model is described in `doc/model.md`.
 
 ## Layout
 

@@ -54,12 +54,20 @@ after this one compares the first and the last.
 | Inject in 745 us, not 930 us: clean from 180 us, the square wave from 350 us, its second phase from 570 us | −20 % of simulated time; its runs cost more per microsecond than the others, most likely because every edge of the square wave is a breakpoint | `signoff sim` of inject at three corners on 2772c19 |
 | ptat_start stays on Sparse 1.3 | with KLU its ff_hot runs had not finished after 5 minutes (CI of 2772c19), where Sparse 1.3 takes under 2 (doc/failures/ptat_start-klu-stall.md) | `signoff sim` of ptat_start at ff_hot, both solvers |
 
-Later, with the model, agreement, counter and flow benches added to CI, two more changes:
+Later, with the model, agreement, counter and flow benches added to CI:
 
 | Change | CPU effect | Runs |
 |---|---|---|
-| Sequencer views built from smooth controlled sources and capacitors, in place of XSPICE digital primitives (spice/sequencer_logic.spice) | 10,088 time points and 39.0 s for the first 60 us of the loop at tt, against 16,380 and 57.2 s with the XSPICE views, both on Sparse 1.3 (−32 %); the sequencer bench still reads 0 us of mismatch against the transistor leaves at tt | hand runs of the loop netlist at tt on commit af26144; `signoff sim` of sequencers at tt |
-| Whole-loop decks back on Sparse 1.3 | KLU took 36 times the Newton iterations once ptat_gen's devices were reordered by the redrawn schematic (doc/failures/kalvin_tick-klu-device-order.md); with the old order KLU read 49.1 s for the same 60 us, so Sparse 1.3 costs about 16 % against KLU at its best | the same hand runs |
+| Whole-loop decks back on Sparse 1.3 | KLU took 36 times the Newton iterations once ptat_gen's devices were reordered by the redrawn schematic (doc/failures/kalvin_tick-klu-device-order.md); with the old order KLU read 49.1 s for the first 60 us of the loop at tt, Sparse 1.3 57.2 s on the new order (+16 %) | hand runs of the loop netlist at tt on commit af26144 |
+
+Sequencer views built from smooth controlled sources and capacitors, in place of the XSPICE
+primitives, were tried and not taken. In hand runs of the first 60 us of the loop at tt they
+took 10,088 time points and 39.0 s against 16,380 and 57.2 s (−32 %), and the loop bench at
+tt read 279.07 kHz and 1.4375 uW in 5.2 minutes. In CI of commit c7e82e3, which ran them, the
+injection figure at ff_hot rose from 0.203 % to 0.560 %, far outside its noise, because their
+outputs change more slowly than the XSPICE ramps and so overlap the rotation's switches longer
+(the mechanism of DR-16), and the sequencer bench at ff_hot, with KLU, did not finish within
+its 10 minutes. Views of this kind need the leaves' edge order and delays (DR-17) first.
 
 Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt unless said:
 
@@ -118,6 +126,7 @@ noise; its limit is 1.5 %/V.
 | CI of 5bdf318 | 21.6 min | 147.5 min | green, SIGNOFF OPEN with the same pending rows as ee2e24c |
 | CI of dfa5b1a limited to two cores (`taskset -c 0,1`) | 77.0 min | 151.8 min | green, every figure equal to those of 5bdf318 |
 | CI of 171c2b2 | 26.0 min | 173.6 min | green, every figure equal to those of 5bdf318; every run took about 18 % longer than in 5bdf318's CI, on the same circuit and decks, so the machine's speed varies by that much from run to run |
+| CI of c7e82e3 (with the model, agreement, counter and flow benches and the start-up and lock faults; behavioural sequencer views; Sparse 1.3) | 38.2 min | 211.1 min | red: the sequencer bench at ff_hot timed out; inject 40.4, settle 40.6, cosim 42.8, ptat_start 10.9, sequencers 7.9 (two runs), line 7.4, loop 5.8 minutes, and the model, agreement, counter and flow benches (which print no analysis time) the rest |
 
 Each bench in CI of 5bdf318 (`make run-times`, elapsed minutes of runs that each had a core):
 

@@ -53,7 +53,33 @@ N is 2^WINDOW_LOG2 = 16384 by default, so a count is about 4,600 at 27 C.
 
 ## Characteristics
 
-CHARACTERISTICS
+Figures name their source: the model (operating points of the blocks with the kit's mismatch,
+`doc/model.md`), or the whole loop in transistors with ptat_core extracted from its layout and
+the sequencers' logic views. Two CI runs stand behind them. CI of commit 5bdf318 ran the whole
+loop as it is now (the leaves have since been redrawn with the same devices and connections,
+and the whole-loop decks have moved from KLU to Sparse 1.3). CI of commit c7e82e3 ran the model,
+agreement, counter and flow benches; its whole-loop benches ran behavioural sequencer views
+that were then taken back (doc/ci_time.md), so only its model and logic figures are quoted
+below, and its whole-loop figures only where said.
+
+| Parameter | Conditions | Figure | Limit | Source, run |
+|---|---|---|---|---|
+| fPTAT | tt, 1.8 V, 27 C | 278.34 kHz | 266 to 294 kHz | whole loop, CI of 5bdf318 |
+| Sensitivity | nominal part, tt, 0 to 70 C | 0.924 kHz/C (0.33 %/C at 27 C), 15.1 counts/C at N = 16,384 | | model, CI of c7e82e3 (265.08 kHz at 0 C, 329.78 kHz at 70 C) |
+| Trimmed error, 3σ of 20 parts | 0 to 70 C, 1.62 to 1.98 V, trim at 35 C and 1.8 V | 0.51 C tt, 0.47 C ss_cold, 0.67 C ff_hot | ±2.5 C (stretch ±1.5 C) | model, CI of c7e82e3 |
+| Residual bow of the conversion | nominal parts, 1.8 V | 0.20 to 0.27 C at 0 C, 0.06 to 0.24 C at 70 C | | model, CI of c7e82e3 (rows bow_0c to bow_70c) |
+| Untrimmed error, 3σ of 20 parts | nominal gain G0 | −0.8 to +3.8 C tt, −1.6 to +5.1 C ss_cold, −1.7 to +5.2 C ff_hot | reported only | model, CI of c7e82e3 |
+| Model against the loop, fPTAT(70 C)/fPTAT(0 C) | each corner's process and supply | −0.196 % tt, −0.261 % ss_cold, −1.417 % ff_hot with the logic views; 0.145, 0.289 and 0.212 % with the behavioural views of CI of c7e82e3 | 0.3 % | model and whole loop; hand run of the agreement bench and CI of c7e82e3; missed at ff_hot, where the loop sits on fREF/4 at 0 C (doc/model.md) |
+| Line sensitivity | tt, 27 C, 1.62 to 1.98 V | 0.359 %/V (own noise 0.11 %/V, 1σ) | 1.5 %/V | whole loop, CI of 5bdf318 |
+| Supply injection, two phases | 100 mV p-p, 4.7 MHz square wave on VDD through 50 Ω | 0.061 / 0.047 % tt, 0.104 / 0.121 % ss_cold, 0.203 / 0.152 % ff_hot | 0.15 % | whole loop, CI of 5bdf318; missed at ff_hot (signoff/pending) |
+| Power | tt, 1.8 V, 27 C | 1.879 uW | 2.5 uW (stretch 1.2 uW, missed) | whole loop with the views' energy at tt, CI of 5bdf318 |
+| Settling to 0.3 % | 10 us / 100 us supply ramp | 109 / 100 us tt, 124 / 102 us ss_cold, 101 / 95 us ff_hot | 300 us | whole loop, CI of 5bdf318 |
+| PTAT generator start-up to 1 % | 10 us / 100 us ramp | 56 / 31 us tt, 61 / 47 us ss_cold, 38 / 18 us ff_hot | 100 us | ptat_gen bench, CI of 5bdf318 |
+| OTA loop phase margin | | 67.2 deg tt, 69.7 ss_cold, 63.8 ff_hot | 55 deg | OTA loop bench, CI of 5bdf318 |
+| Counter against the VCO's edges, lock | whole loop with the counter, N = 64, every corner | 0 counts, 0 windows, locked | 0, 0, locked | co-simulation, CI of 5bdf318 |
+| Counter bench and reset test | Icarus, model's fPTAT | 0 failures, 0 unknown outputs | 0, 0 | CI of c7e82e3 |
+| Counter timing after the stock flow, 5 % derate | sky130hd, slow and fast | setup 323.95 / 330.67 ns, hold 0.172 / 0.132 ns, 0 route violations | ≥ 0 ns, 0 | CI of c7e82e3 |
+| Lock time | after settling | three windows at most, 49 ms at N = 16,384 | | from the lock rule |
 
 ## Trim and conversion
 
@@ -72,10 +98,40 @@ C1 takes out the bow of the core's η, which falls by 0.9 % from 0 to 70 C in th
 model. A part that is not trimmed can use the nominal gain G0 = 0.0632394 K per count (the
 model's nominal part at tt).
 
-WORKED_EXAMPLE
+A worked example with the model's nominal part at tt (`tests/cases/model_typical.params`,
+which reads 297.41 kHz at 35 C and 1.8 V; the transistor loop runs about 4 % slower, which
+the trim absorbs):
 
-LOCK_NOTE
+| Step | Value |
+|---|---|
+| count_tm at 35 C, 4N = 65,536 cycles | ⌊65,536 × 297.41 kHz / 1 MHz⌋ = 19,491 |
+| G | 4 × 308.15 K / 19,491 = 0.0632394 K per count |
+| count at 35 C, N = 16,384 | ⌊16,384 × 0.29741⌋ = 4,872 |
+| x, T | 0.0632394 × 4,872 = 308.103 K, so T = 34.95 C |
+| count at 25 C (288.17 kHz) | 4,721, so x = 298.553 K and T = 25.02 C |
+
+The readings differ from the true temperature by the count's quantisation, up to one count
+(0.065 C).
+
+Lock is asserted after two complete windows that agree within one count, so a reading is
+available within three windows after the loop has settled (49 ms at N = 16,384, and 197 ms in
+test mode). The loop can be pulled onto a ratio of fREF near some temperatures, 1/4 of fREF
+(250 kHz) near 0 C and 2/7 (285.7 kHz) close to the trim point, as the project's lock-in
+records show (doc/lockin.md); the size and place of that pull are not yet characterised
+over the corners, and the node should trim and read only after lock.
 
 ## Curves
 
-CURVES
+The plots are made by `scripts/datasheet_plots.py` (`make plots`) from the spec/values.csv of
+CI of commit c7e82e3. The model's curves do not depend on the sequencer views; the whole-loop
+points and the settling curve come from that run's behavioural views, which were taken back.
+
+![fPTAT against temperature](fptat_temperature.png)
+
+![Trimmed error of the mismatch samples](trimmed_error.png)
+
+![Settling after a 10 us supply ramp](settling.png)
+
+The drawn core (ptat_core) is shown in `doc/ptat_core_layout.md`.
+
+![ptat_core layout](ptat_core_layout.png)

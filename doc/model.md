@@ -84,7 +84,8 @@ periods from 180 us.
 |---|---|---|---|---|
 | 1. X held at exactly VREF (CS2 as a current) | −0.196 % | −0.261 % | −1.417 % | `signoff sim` of the agreement bench at the three corners, model of commit 475fdae |
 | 2. X as the OTA holds it (CS2 as a conductance) | −0.24 % | −0.32 % | −1.46 % | nominal model runs of commit 04461d7 at each corner against the loop figures of attempt 1 |
-| 3. Clocked blocks in place of operating points | −0.61 % | not run | not run | `make model-sc` at tt, commit 04461d7 tree |
+| 3. Clocked blocks in place of operating points | −0.61 % | not run | not run | `make model-sc` at tt, the deck of commit c849c8e |
+| Model of attempt 2 against a loop with behavioural sequencer views (taken back) | 0.145 % | 0.289 % | 0.212 % | CI of commit c7e82e3 (magnitudes) |
 
 The loop read 254.24 / 317.06 kHz (tt), 256.33 / 319.93 kHz (ss_cold) and 249.51 /
 315.23 kHz (ff_hot) at 0 / 70 C, against the model's 265.08 / 329.78, 266.01 / 330.96 and
@@ -98,6 +99,11 @@ over which the review saw the pull act, which would raise the loop's ratio as se
 keeps VX because the OTA's offset drift is in the loop too, although it moves the figure away.
 The clocked blocks of attempt 3 were driven at the expected fPTAT, not at the loop's, so their
 implied frequency extrapolates the F-to-I gain by up to 1 %.
+
+With the behavioural views of CI of c7e82e3 the loop read 255.11 / 317.84 kHz at tt, 256.64 /
+320.24 kHz at ss_cold and 252.0 / 314.4 kHz at ff_hot, and the row was met at every corner:
+the same model, a loop whose only change was the sequencers' edges, and a 0 C point at ff_hot
+no longer on fREF/4. The agreement figure therefore moves with the edges that set the pull.
 
 The row stands on signoff/pending until the pull onto ratios of fREF is found and removed
 (pending lockin_dead_band), after which the agreement is to be measured again.
