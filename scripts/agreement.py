@@ -13,9 +13,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model_blocks import ERROR
+
 TEMPS_C = (0, 70)
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open",
-                   re.I | re.M)
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
 
 

@@ -26,8 +26,9 @@ TOGGLE_STATES = 2
 
 FIELDS = ("vs2", "vx", "im1", "im2", "icopy", "icmp", "ifcopy", "ics2")
 COLUMNS = ("state_n", "temp_c", "vdd_v", *FIELDS)
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|no convergence|singular matrix"
-                   r"|gmin stepping failed|source stepping failed|unable to open", re.I | re.M)
+# lines of an ngspice log that make its results worthless (also read by scripts/agreement.py)
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no convergence"
+                   r"|singular matrix|gmin stepping failed|source stepping failed|unable to open", re.I | re.M)
 
 
 def control(table):
@@ -88,16 +89,13 @@ def means(rows):
     vx = mean([row["vx"] for row in rows])
     iptat = mean([row["im2"] for row in rows])
     kp = mean([row["icopy"] for row in rows]) / iptat
-    core = mean([row["im1"] / row["im2"] for row in rows])
     by_ftoi, by_toggle = {}, {}
     for index, row in enumerate(rows):
         by_ftoi.setdefault(index % ROTATOR5_STATES, []).append(row["ifcopy"] / row["ics2"])
         by_toggle.setdefault(index % TOGGLE_STATES, []).append(row["icmp"] / row["icopy"])
     kf = mean([mean(values) for values in by_ftoi.values()])
     rc = mean([mean(values) for values in by_toggle.values()])
-    spread = lambda values: (max(values) - min(values)) / mean(values)
-    return {"dv_mv": dv * 1e3, "vx_mv": vx * 1e3, "iptat_na": iptat * 1e9, "kp": kp, "rc": rc, "kf": kf, "core": core,
-            "kp_spread": spread([row["icopy"] / row["im2"] for row in rows])}
+    return {"dv_mv": dv * 1e3, "vx_mv": vx * 1e3, "iptat_na": iptat * 1e9, "kp": kp, "rc": rc, "kf": kf}
 
 
 def write_params(path, points, corner, seed):
