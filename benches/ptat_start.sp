@@ -1,8 +1,9 @@
 * ptat_gen start-up from a supply ramp
 .include spice/sequencer_logic.spice
 
-* Sparse 1.3, not KLU: with KLU the runs at ff_hot had not finished after 5 minutes, where
-* Sparse 1.3 takes under 2
+* KLU with a pivot threshold of 1e-2: at the default 1e-3 the runs at ff_hot had not
+* finished after 5 minutes (doc/failures/ptat_start-klu-stall.md)
+.option klu pivrel=1e-2
 
 .csparam ramp = {ramp_us}
 .csparam vsupply = {vdd}

@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# Runs the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform sky130hd) on tick_counter
-# with flow/config.mk and flow/constraint.sdc, times the routed block at the slow and fast
-# corners (flow/report.tcl), and prints
-#   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, route_violations
-# Everything it writes stays in build/flow, which it empties first. It exits non-zero when the
-# flow fails or a figure can't be read.
+# Stock OpenROAD flow on tick_counter, timed at the slow and fast corners
 set -euo pipefail
 cd "$(dirname "$0")/.."
 

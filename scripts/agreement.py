@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Model against the whole transistor loop: fPTAT(70 C) / fPTAT(0 C) at the corner's
-process and supply.
-
-Runs the model's block operating points and the model at the corner (scripts/model_blocks.py,
-model/), then the whole loop at 0 and 70 C (benches/blocks/agreement_loop.sp), and prints
-the ratio from each and the model's error against the loop.
-"""
+"""Model against the whole transistor loop: fPTAT(70 C) / fPTAT(0 C) at the corner."""
 
 import os
 import re
@@ -38,13 +32,24 @@ def run(command, log, **options):
     return text
 
 
-def loop_fptat(work, temp_c):
+def start_loop(work, temp_c):
+    """Starts the whole loop at one temperature; the two temperatures run side by side, each
+    ngspice on one thread."""
     body = Path("benches/blocks/agreement_loop.sp").read_text()
     deck = work / f"loop_{temp_c}c.sp"
     deck.write_text(f"* kalvin-tick whole loop at {temp_c} C\n.include {os.environ['SIGNOFF_HEADER']}\n"
                     f".include {os.environ['SIGNOFF_NETLIST']}\n.temp {temp_c}\n{body}\n.end\n")
     log = work / f"loop_{temp_c}c.log"
-    text = run(["ngspice", "-b", str(deck)], log)
+    with open(log, "w") as out:
+        return subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT)
+
+
+def loop_fptat(work, temp_c, process):
+    log = work / f"loop_{temp_c}c.log"
+    status = process.wait()
+    text = log.read_text()
+    if status != 0:
+        sys.exit(f"agreement: ngspice exited with {status} at {temp_c} C; see {log}")
     if ERROR.search(text):
         sys.exit(f"agreement: the loop at {temp_c} C failed ({ERROR.search(text)[0].strip()}); see {log}")
     value = figures(text).get("loop_fptat_khz")
@@ -58,6 +63,17 @@ def loop_fptat(work, temp_c):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    loops = {temp: start_loop(work, temp) for temp in TEMPS_C}
+    try:
+        report(work, vdd, loops)
+    finally:
+        # a failed model run leaves no loop running
+        for process in loops.values():
+            if process.poll() is None:
+                process.kill()
+
+
+def report(work, vdd, loops):
     params = work / "model.params"
     run([sys.executable, "scripts/model_blocks.py", str(params)], work / "model_blocks.out")
     model = figures(run(["vvp", "-n", "build/model/kalvin_tick_accuracy.vvp", f"+params={params}", f"+vdd={vdd}"],
@@ -69,7 +85,7 @@ def main():
         sys.exit(f"agreement: the model printed no fPTAT or bow; see {work / 'model.log'}")
     model_ratio = model["fptat_70c_khz"] / model["fptat_0c_khz"]
 
-    loop = {temp: loop_fptat(work, temp) for temp in TEMPS_C}
+    loop = {temp: loop_fptat(work, temp, loops[temp]) for temp in TEMPS_C}
     loop_ratio = loop[70] / loop[0]
 
     # the nominal part's fPTAT at the corner's supply, and the bow that the conversion leaves

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Model parameters of one corner and mismatch sample from operating points of the blocks.
-
-Runs benches/blocks/model_blocks.sp once, through the kit header and netlist that signoff
-sets, with every rotation state of every temperature and supply point as its own operating
-point, and writes the means over the states as a parameter file for model/.
-"""
+"""Model parameters of one corner and mismatch sample, from operating points of the blocks."""
 
 import argparse
 import math
@@ -31,29 +26,41 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"|singular matrix|gmin stepping failed|source stepping failed|unable to open", re.I | re.M)
 
 
-def control(table):
-    """At 1.8 V one DC sweep over the ring's nine states and the three temperatures; at
-    the supply ends one state over the three temperatures, for the supply coefficients."""
-    sweep_temps = f"temp {TEMPS_C[0]} {TEMPS_C[-1]} {TEMPS_C[1] - TEMPS_C[0]}"
+def controls(table):
+    """Control blocks of four ngspice runs, which go side by side on one thread each: at 1.8 V
+    one run per temperature, a DC sweep over the ring's nine states; at the supply ends one
+    run, state 0 over the three temperatures, for the supply coefficients."""
     columns = ["let state_n = v(state)", "let temp_c = v(temp)", "let vdd_v = v(vdd)", "let vs2 = v(s2)", "let vx = v(x)",
                "let im1 = i(vm1)", "let im2 = i(vm2)", "let icopy = i(vmc)", "let icmp = -i(vvout)",
                "let ifcopy = i(vicopy)", "let ics2 = i(vmx)"]
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    for index, vdd in enumerate(SUPPLIES_V):
-        lines += [f"alter vdd dc={vdd}", f"alter vftoi dc={vdd}"]
-        if vdd == NOMINAL_V:
-            lines.append(f"dc vstate 0 {ROTATOR9_STATES - 1} 1 {sweep_temps}")
-        else:
-            lines += ["alter vstate dc=0", f"dc {sweep_temps}"]
-        lines += columns + [f"wrdata {table}.{index} {' '.join(COLUMNS)}"]
-    lines += ["rusage time", ".endc"]
-    return lines
+    start = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    runs = {}
+    for temp in TEMPS_C:
+        name = f"{table}.{temp:g}c"
+        runs[name] = start + [f"option temp={temp:g}", f"alter vdd dc={NOMINAL_V}", f"alter vftoi dc={NOMINAL_V}",
+                              f"dc vstate 0 {ROTATOR9_STATES - 1} 1"] + columns + [f"wrdata {name} {' '.join(COLUMNS)}"]
+    sweep_temps = f"temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}"
+    ends = start + ["alter vstate dc=0"]
+    for vdd in SUPPLIES_V:
+        if vdd != NOMINAL_V:
+            name = f"{table}.{vdd:g}v"
+            ends += [f"alter vdd dc={vdd}", f"alter vftoi dc={vdd}", f"dc {sweep_temps}"] + columns
+            ends.append(f"wrdata {name} {' '.join(COLUMNS)}")
+    runs[f"{table}.ends"] = ends
+    return {name: lines + ["rusage time", ".endc"] for name, lines in runs.items()}
 
 
-def deck(header, netlist, root, table):
+def tables_of(runs):
+    """The table files that the runs write (the supply-end run writes one per supply)."""
+    names = [name for name in runs if not name.endswith(".ends")]
+    return names + [f"{name[:-len('.ends')]}.{vdd:g}v" for name in runs if name.endswith(".ends")
+                    for vdd in SUPPLIES_V if vdd != NOMINAL_V]
+
+
+def deck(header, netlist, root, control):
     body = [f"* kalvin-tick model blocks", f".include {header}", f".include {netlist}",
             f".include {root}/benches/blocks/model_blocks.sp", ".option klu"]
-    return "\n".join(body + control(table) + [".end", ""])
+    return "\n".join(body + control + [".end", ""])
 
 
 def parse(tables):
@@ -124,21 +131,29 @@ def main():
 
     work = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd()
-    table = work / "model_blocks.table"
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, table)
-    deck_path = work / "model_blocks.sp"
-    deck_path.write_text(text)
-    for old in work.glob("model_blocks.table.*"):
+    for old in work.glob("model_blocks.table*"):
         old.unlink()
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    runs = controls(work / "model_blocks.table")
+    started = []
+    for index, (name, control) in enumerate(runs.items()):
+        deck_path = work / f"model_blocks_{index}.sp"
+        deck_path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, control))
+        started.append((deck_path, subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=work,
+                                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))
+    logs = []
+    failed = None
+    for deck_path, process in started:
+        text = process.communicate()[0]
+        logs.append(f"* {deck_path.name}\n{text}")
+        found = ERROR.search(text)
+        if (process.returncode != 0 or found) and failed is None:
+            failed = f"{deck_path.name}: exit {process.returncode}{', ' + found[0].strip() if found else ''}"
+    log = "\n".join(logs)
     (work / "model_blocks.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        found = ERROR.search(log)
-        sys.exit(f"model blocks: ngspice failed (exit {done.returncode}"
-                 f"{', ' + found[0] if found else ''}); see {work / 'model_blocks.log'}")
+    if failed:
+        sys.exit(f"model blocks: ngspice failed ({failed}); see {work / 'model_blocks.log'}")
     try:
-        points = parse([f"{table}.{index}" for index in range(len(SUPPLIES_V))])
+        points = parse(tables_of(runs))
     except (OSError, ValueError, IndexError) as error:
         sys.exit(f"model blocks: {error}; see {work / 'model_blocks.log'}")
     write_params(args.params, points, os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED") or "none (no mismatch)")

@@ -296,7 +296,7 @@ module counter_bench;
         valid_was = (valid === 1'b1);
     end
 
-    // ---------------------------------------------------------------- stimulus helpers
+    // stimulus
     // Every change is made 100 ns after a falling edge of clk_ref, away from both clock edges.
 
     task automatic settle_point;
@@ -404,7 +404,7 @@ module counter_bench;
         end
     endtask
 
-    // ---------------------------------------------------------------- the run
+    // run
     task automatic profile_at(input real supply);
         real t;
         settle_point();

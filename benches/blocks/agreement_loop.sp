@@ -2,7 +2,9 @@
 * Inlined by scripts/agreement.py after the kit, the leaves and the temperature.
 .include build/bench/kalvin_tick_logic.spice
 .include spice/sequencer_logic.spice
-* Sparse 1.3, as in the whole-loop decks (doc/failures/kalvin_tick-klu-device-order.md)
+* KLU with a pivot threshold of 1e-2, as in the whole-loop decks
+* (doc/failures/kalvin_tick-klu-device-order.md)
+.option klu pivrel=1e-2
 
 xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 

@@ -1,7 +1,9 @@
 * kalvin-tick blocks with their switched capacitors clocked: the switched-capacitor terms
 * that the model's operating points leave out
 .include spice/sequencer_logic.spice
-* Sparse 1.3, as in the whole-loop decks (doc/failures/kalvin_tick-klu-device-order.md)
+* KLU with a pivot threshold of 1e-2, as in the whole-loop decks
+* (doc/failures/kalvin_tick-klu-device-order.md)
+.option klu pivrel=1e-2
 
 * supplies: ftoi on its own source
 vdd vdd 0 {vdd}

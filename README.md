@@ -166,7 +166,7 @@ every run took about 18 % longer, so the machine's speed varies by that much bet
 |---|---|
 | `xschem/` | leaf cells: rail_filter, ptat_core, ptat_gen, ota, ftoi, comparator, vco, clkgen, clkgen_ptat, and the sequencers rotator9, rotator5 and toggle with their symbols |
 | `spice/kalvin_tick.spice` | top level: the leaves, their wiring and its estimated load |
-| `spice/sequencer_logic.spice` | behavioural views of the three sequencers, which the whole-loop benches run in their place (doc/rotation.md) |
+| `spice/sequencer_logic.spice` | XSPICE logic views of the three sequencers, which the whole-loop benches run in their place (doc/rotation.md) |
 | `model/` | the SystemVerilog model: the loop balance from the blocks' parameters, the fPTAT clock source, and the trim and reading (doc/model.md) |
 | `layout/` | Magic script that draws ptat_core, and the KLayout script for its picture |
 | `rtl/tick_counter.sv` | frequency counter |

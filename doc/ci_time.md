@@ -59,15 +59,22 @@ Later, with the model, agreement, counter and flow benches added to CI:
 | Change | CPU effect | Runs |
 |---|---|---|
 | Whole-loop decks back on Sparse 1.3 | KLU took 36 times the Newton iterations once ptat_gen's devices were reordered by the redrawn schematic (doc/failures/kalvin_tick-klu-device-order.md); with the old order KLU read 49.1 s for the first 60 us of the loop at tt, Sparse 1.3 57.2 s on the new order (+16 %) | hand runs of the loop netlist at tt on commit af26144 |
+| KLU with a pivot threshold of 1e-2 in the whole-loop decks and the start-up bench | −10 % on the loop bench at tt (459 s against 511 s), 278.38 against 278.36 kHz; the start-up bench's ff_hot runs finish again (83 and 117 s) with Sparse 1.3's figures | `signoff sim` of loop at tt and ptat_start at ff_hot on copies of cd3ca2b (doc/failures/kalvin_tick-klu-device-order.md) |
+| The agreement bench runs its 0 and 70 C loops side by side | its run at tt takes 5.9 minutes of wall time, against about 11 one after the other, for the same CPU | `signoff sim` of agreement at tt on a copy of cd3ca2b |
+| The model's operating points as four ngspice runs side by side | two samples at tt in 12 s of wall time against 24 s, for 22 % more CPU (the kit is read four times), with equal parameter files; the start-up fault runs its 60 model runs one after another, which took 5.4 minutes at the end of CI of c7e82e3 | `signoff sim` of model at tt with two samples, on copies of cd3ca2b |
 
 Sequencer views built from smooth controlled sources and capacitors, in place of the XSPICE
 primitives, were tried and not taken. In hand runs of the first 60 us of the loop at tt they
 took 10,088 time points and 39.0 s against 16,380 and 57.2 s (−32 %), and the loop bench at
 tt read 279.07 kHz and 1.4375 uW in 5.2 minutes. In CI of commit c7e82e3, which ran them, the
-injection figure at ff_hot rose from 0.203 % to 0.560 %, far outside its noise, because their
-outputs change more slowly than the XSPICE ramps and so overlap the rotation's switches longer
-(the mechanism of DR-16), and the sequencer bench at ff_hot, with KLU, did not finish within
-its 10 minutes. Views of this kind need the leaves' edge order and delays (DR-17) first.
+injection figure at ff_hot rose from 0.203 % to 0.560 %, far outside its noise, most likely because
+their output edges came, by their constants, about 1.3 ns earlier than the XSPICE ramps and moved the rotation's steps
+against the clock phases (the mechanism of DR-16), and the sequencer bench at ff_hot, with KLU,
+did not finish within its 10 minutes. Views of the same kind timed like the XSPICE primitives
+saved no time on the inject bench at ff_hot (1252 s against 1199 s, `signoff sim` side by side
+on cd3ca2b), and their injection figure there moved by 0.06 % with 0.23 ns of edge timing
+(doc/failures/sequencer_views-behavioural.md). Views of this kind need the leaves' edge order
+and delays (DR-17) first.
 
 Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt unless said:
 

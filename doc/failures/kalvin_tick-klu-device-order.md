@@ -14,6 +14,14 @@ sequencer views with KLU were as slow again on the new order.
 
 KLU's factorisation on this circuit depends on the device order in a way that a harmless
 edit can upset, as it stalled the start-up bench at ff_hot before
-(doc/failures/ptat_start-klu-stall.md). The whole-loop decks (loop, cosim, settle, line,
-inject and the agreement bench's loop) are back on Sparse 1.3. The sequencer bench and the
-model's operating points keep KLU, whose runs were checked after the redraw.
+(doc/failures/ptat_start-klu-stall.md). The whole-loop decks first went back to Sparse 1.3.
+KLU's relative pivot threshold (`pivrel`, 1e-3 by default) then turned out to be the cure: with
+1e-2 the first 15 us of the loop at tt took 7.9 s on the new order, against 283.6 s with the
+default above and 11.3 s with Sparse 1.3 beside it. Over the first 15 us at ss_cold and ff_hot
+it took 7.7 and 8.7 s against 8.1 and 10.6 s with Sparse 1.3 (hand runs of the loop netlist of
+cd3ca2b, six at once). The whole loop bench
+at tt took 459 s against 511 s, reading 278.38 against 278.36 kHz and 1.918 against 1.963 uW
+(`signoff sim` of loop at tt side by side on copies of cd3ca2b; the power figure's own noise
+is larger). The whole-loop decks and the start-up bench run `.option klu pivrel=1e-2`; the
+sequencer bench and the model's operating points keep the default threshold, with which they
+were checked after the redraw.
