@@ -3,10 +3,8 @@
 .include build/bench/kalvin_tick_logic.spice
 .include spice/sequencer_logic.spice
 
-* KLU with a pivot threshold of 1e-2: at the default 1e-3 a change of device order alone in
-* ptat_gen's netlist made the whole loop take 36 times the Newton iterations
-* (doc/failures/kalvin_tick-klu-device-order.md)
-.option klu pivrel=1e-2
+* Sparse 1.3, not KLU: with KLU, even at a pivot threshold of 1e-2, the run at tt with the
+* 100 us ramp had not finished after 20 minutes (doc/failures/kalvin_tick-klu-device-order.md)
 
 xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 

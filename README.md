@@ -33,33 +33,36 @@ The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capaci
 ## Results
 
 The figures in the first table are from `signoff run` of `signoff/kalvin_tick.toml`, run by
-`.ci/run` in a fresh clone of commit 5bdf318, on the schematic netlists with ptat_core
-extracted from its layout and the sequencers' logic views in the whole-loop benches. Every
-copy rotates there, and ptat_gen's units have one switch to each destination. That run missed
-the injection row at ff_hot, which stands in signoff/pending
-(doc/failures/ptat_gen-switch-injection.md); its whole `.ci/run` took 21.6 minutes and
-147.5 CPU minutes on 8 cores (doc/ci_time.md).
+`.ci/run` in a fresh clone of commit 72f4589, on the schematic netlists with ptat_core
+extracted from its layout and the sequencers' XSPICE logic views in the whole-loop benches.
+Every copy rotates there, and ptat_gen's units have one switch to each destination. That run
+was red: one settling run (tt, 100 us ramp) stalled in KLU until its 20-minute time-out, and
+that deck has gone back to Sparse 1.3 (doc/failures/kalvin_tick-klu-device-order.md); its
+figure below is from a `signoff sim` of the settle bench at tt on the deck as it now is. The
+run missed the injection row at ff_hot and the agreement row at ss_cold and ff_hot, which
+stand in signoff/pending, and took 36.4 minutes and 241.9 CPU minutes on 8 cores, over the
+budget (doc/ci_time.md).
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.34 kHz | loop, tt |
-| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.879 uW | loop, tt |
+| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.38 kHz | loop, tt |
+| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.918 uW | loop, tt |
 | Counter against VCO edges (N = 64) | 0 counts | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock flag against the edges | 0 windows | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock raised by the end | 1 | 1 | cosim, tt, ss_cold, ff_hot |
-| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.359 %/V | line, tt, extracted core |
-| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.061 / 0.047 % tt, 0.104 / 0.121 % ss_cold, 0.203 / 0.152 % ff_hot (missed) | inject |
-| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 109 / 100 us tt, 124 / 102 us ss_cold, 101 / 95 us ff_hot | settle |
-| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 56 / 31 us tt, 61 / 47 us ss_cold, 38 / 18 us ff_hot | ptat_start |
+| Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.272 %/V | line, tt, extracted core |
+| Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.102 / 0.078 % tt, 0.121 / 0.118 % ss_cold, 0.168 / 0.164 % ff_hot (missed) | inject |
+| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 109 / 100 us tt, 124 / 102 us ss_cold, 101 / 92 us ff_hot | settle |
+| PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 55 / 31 us tt, 61 / 47 us ss_cold, 39 / 18 us ff_hot | ptat_start |
 | OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
 | Sequencer leaves against their logic views | 0 us | 0 at tt, ss_cold, ff_hot | sequencers (project's row) |
 | CS1:CS2 against 14:6, extracted | ≤ 1 % | 0.62 % tt, 0.54 % ss_cold, 0.70 % ff_hot | caps (signoff/ptat_core.toml) |
 | ptat_core DRC, LVS, extraction | clean, match | clean, match | signoff/ptat_core.toml |
-| Trimmed error, 20 samples, 3σ (model; CI of c7e82e3) | ≤ 2.5 C (stretch 1.5) | 0.51 tt, 0.47 ss_cold, 0.67 C ff_hot | model |
-| Untrimmed error, 20 samples, 3σ (model; CI of c7e82e3) | reported | −0.8 to +3.8 tt, −1.6 to +5.1 ss_cold, −1.7 to +5.2 C ff_hot | model |
-| Model against the loop, fPTAT(70 C)/fPTAT(0 C) | ≤ 0.3 % | 0.196 tt, 0.261 ss_cold, 1.417 % ff_hot (missed, pending; hand run with the logic views, doc/model.md) | agreement |
-| Counter bench, reset test (CI of c7e82e3) | 0, 0 | 0 failures, 0 unknown outputs | counter |
-| Counter after the stock flow, 5 % derate (CI of c7e82e3) | ≥ 0 ns, 0 | setup 323.95 / 330.67 ns, hold 0.172 / 0.132 ns (slow / fast), 0 route violations | flow |
+| Trimmed error, 20 samples, 3σ | ≤ 2.5 C (stretch 1.5) | 0.51 tt, 0.47 ss_cold, 0.67 C ff_hot | model |
+| Untrimmed error, 20 samples, 3σ | reported | −0.8 to +3.8 tt, −1.6 to +5.1 ss_cold, −1.7 to +5.2 C ff_hot | model |
+| Model against the loop, fPTAT(70 C)/fPTAT(0 C) | ≤ 0.3 % | 0.275 tt, 0.311 ss_cold (missed), 1.335 % ff_hot (missed) | agreement |
+| Counter bench, reset test | 0, 0 | 0 failures, 0 unknown outputs | counter |
+| Counter after the stock flow, 5 % derate | ≥ 0 ns, 0 | setup 323.95 / 330.67 ns, hold 0.172 / 0.132 ns (slow / fast), 0 route violations | flow |
 
 The injection figure is printed for two phases of the square wave, and the two differ by 0.015
 to 0.050 %. A longer hand run at ff_hot (doc/failures/ptat_gen-switch-injection.md) puts the
@@ -72,7 +75,8 @@ moved charge at the IPTAT/4 copy and pulled fPTAT onto fREF/4
 rotation (the sequencer leaves draw 0.40 uW at tt). ptat_core passes DRC (KLayout and Magic),
 LVS and extraction, and its planted fault (one CS1 unit unwired) is caught by LVS. The line
 figure carries 0.11 %/V (1σ) of its own: the 30-period windows of one run, taken in pairs,
-read 0.006 to 0.54 %/V, and the runs of commits ee2e24c and 5bdf318 read 0.219 and 0.359 %/V.
+read 0.006 to 0.54 %/V, and the CI runs of commits ee2e24c, 5bdf318 and 72f4589 read 0.219,
+0.359 and 0.272 %/V.
 
 These sweeps ran outside CI, with their records in doc/:
 
@@ -101,10 +105,9 @@ they would triple the cost of each loop run.
 Every unmet row and every part not yet built is listed, with its reason, in `signoff/pending`,
 which CI prints.
 
-The model, agreement, counter and flow figures are from CI of commit c7e82e3, which was red:
-its sequencer bench timed out at ff_hot with behavioural sequencer views that were then taken
-back (doc/ci_time.md), and the rest of its whole-loop figures are those of those views, not
-quoted here. No CI has run on the commit after it. The datasheet is `doc/datasheet.md`, and
+The model, counter and flow figures of CI of 72f4589 equal those of CI of commit c7e82e3,
+whose whole-loop benches ran behavioural sequencer views that were then taken back
+(doc/ci_time.md). The datasheet is `doc/datasheet.md`, and
 the model is described in `doc/model.md`.
 
 ## Layout
@@ -150,15 +153,12 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and GNU make, and the sky130A
 `$PDK_ROOT`. `make picture` redraws `doc/ptat_core_layout.png` with KLayout.
 
 `.ci/run` prints its wall and CPU minutes last, and `make run-times` each bench's minutes from
-the time that every deck prints. In CI of commit 5bdf318, eight runs at a time on 8 cores, the
-inject bench took 44.2 minutes over its three runs (the longest 15.3), settle 42.1 over six,
-cosim 26.3 over three, ptat_start 10.9, line 9.4, the sequencer bench 9.1 and loop 7.5. The
-whole run took 21.6 minutes and 147.5 CPU minutes, against the project's aim of 20 minutes and
-110 CPU minutes; about 40 % of each whole-loop run is the cost of the logic views'
-event-driven instances (doc/ci_time.md). The same `.ci/run` of commit dfa5b1a limited to two
-cores (`taskset -c 0,1`) took 77.0 minutes and 151.8 CPU minutes, with the same figures. The
-last CI run, of commit 171c2b2, gave the same figures in 26.0 minutes and 173.6 CPU minutes:
-every run took about 18 % longer, so the machine's speed varies by that much between runs.
+the time that every deck prints. CI must finish within 30 minutes on 8 cores and about 150
+CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes. It does not yet: CI of
+commit 72f4589 took 36.4 minutes and 241.9 CPU minutes, 20 of them in the settling run that
+stalled, and the row ci_time in signoff/pending says so. CI of commit 5bdf318, before the
+model, agreement, counter and flow benches and their faults, took 21.6 minutes and 147.5 CPU
+minutes. doc/ci_time.md records where the time goes and what was tried.
 
 ## Layout of the tree
 

@@ -59,7 +59,7 @@ Later, with the model, agreement, counter and flow benches added to CI:
 | Change | CPU effect | Runs |
 |---|---|---|
 | Whole-loop decks back on Sparse 1.3 | KLU took 36 times the Newton iterations once ptat_gen's devices were reordered by the redrawn schematic (doc/failures/kalvin_tick-klu-device-order.md); with the old order KLU read 49.1 s for the first 60 us of the loop at tt, Sparse 1.3 57.2 s on the new order (+16 %) | hand runs of the loop netlist at tt on commit af26144 |
-| KLU with a pivot threshold of 1e-2 in the whole-loop decks and the start-up bench | −10 % on the loop bench at tt (459 s against 511 s), 278.38 against 278.36 kHz; the start-up bench's ff_hot runs finish again (83 and 117 s) with Sparse 1.3's figures | `signoff sim` of loop at tt and ptat_start at ff_hot on copies of cd3ca2b (doc/failures/kalvin_tick-klu-device-order.md) |
+| KLU with a pivot threshold of 1e-2 in the whole-loop decks and the start-up bench (the settle deck went back to Sparse 1.3 after a stall in CI of 72f4589) | −10 % on the loop bench at tt (459 s against 511 s), 278.38 against 278.36 kHz; the start-up bench's ff_hot runs finish again (83 and 117 s) with Sparse 1.3's figures | `signoff sim` of loop at tt and ptat_start at ff_hot on copies of cd3ca2b (doc/failures/kalvin_tick-klu-device-order.md) |
 | The agreement bench runs its 0 and 70 C loops side by side | its run at tt takes 5.9 minutes of wall time, against about 11 one after the other, for the same CPU | `signoff sim` of agreement at tt on a copy of cd3ca2b |
 | The model's operating points as four ngspice runs side by side | two samples at tt in 12 s of wall time against 24 s, for 22 % more CPU (the kit is read four times), with equal parameter files; the start-up fault runs its 60 model runs one after another, which took 5.4 minutes at the end of CI of c7e82e3 | `signoff sim` of model at tt with two samples, on copies of cd3ca2b |
 
@@ -134,6 +134,7 @@ noise; its limit is 1.5 %/V.
 | CI of dfa5b1a limited to two cores (`taskset -c 0,1`) | 77.0 min | 151.8 min | green, every figure equal to those of 5bdf318 |
 | CI of 171c2b2 | 26.0 min | 173.6 min | green, every figure equal to those of 5bdf318; every run took about 18 % longer than in 5bdf318's CI, on the same circuit and decks, so the machine's speed varies by that much from run to run |
 | CI of c7e82e3 (with the model, agreement, counter and flow benches and the start-up and lock faults; behavioural sequencer views; Sparse 1.3) | 38.2 min | 211.1 min | red: the sequencer bench at ff_hot timed out; inject 40.4, settle 40.6, cosim 42.8, ptat_start 10.9, sequencers 7.9 (two runs), line 7.4, loop 5.8 minutes, and the model, agreement, counter and flow benches (which print no analysis time) the rest |
+| CI of 72f4589 (KLU with a pivot threshold of 1e-2 in the whole-loop decks and the start-up bench; XSPICE views; the agreement bench's loops and the model's operating points side by side) | 36.4 min | 241.9 min | red: the settling run at tt with the 100 us ramp stalled in KLU until its 20-minute time-out (the deck is back on Sparse 1.3); without it the spec runs would have ended after 29.5 minutes, and the faults took 2.1 minutes after them (5.4 before). Elapsed minutes per bench, with up to 11 processes on 8 cores in the first 10 minutes: inject 48.0, agreement about 47, cosim 36.6, settle 18.9 over its five good runs, line 12.9, ptat_start 11.4, loop 11.1, sequencers 9.2 |
 
 Each bench in CI of 5bdf318 (`make run-times`, elapsed minutes of runs that each had a core):
 
@@ -152,8 +153,16 @@ In both CI runs signoff started the runs in the order of the benches' names, not
 configuration, so the six settle runs started after the first eight and ended the run, about
 three minutes after the 18.4 minutes that 147.5 CPU minutes need on 8 cores.
 
-The aim of 110 CPU minutes and 20 minutes is missed after three attempts: the solver and the
+CI's budget is now 30 minutes on 8 cores and about 150 CPU minutes. The earlier aim of 110 CPU
+minutes and 20 minutes was missed after three attempts: the solver and the
 sequencer bench's step, the length of each whole-loop run, and the per-point cost (tolerances,
 bypass, breakpoints, the views' event-driven instances). The whole-loop runs are now as short
 as their windows and the settling row allow, and what remains is the cost of each time point,
 of which the views' event-driven instances are the largest part that no figure needs.
+
+With the model, agreement, counter and flow benches in, CI takes about 220 CPU minutes and,
+by the times of CI of 72f4589 less its 20-minute stall, would take about 32 minutes on 8 cores. The
+budget stays unmet and the row ci_time in signoff/pending says so. The remaining cost is the
+same as before: whole-loop time points, now also in the agreement bench's six runs. Sequencer
+views without event-driven instances saved about a third on the loop-like runs in the hand
+runs above, but nothing on the inject bench, and they need the leaves' own edge order first.

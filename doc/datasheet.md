@@ -55,30 +55,28 @@ N is 2^WINDOW_LOG2 = 16384 by default, so a count is about 4,600 at 27 C.
 
 Figures name their source: the model (operating points of the blocks with the kit's mismatch,
 `doc/model.md`), or the whole loop in transistors with ptat_core extracted from its layout and
-the sequencers' logic views. Two CI runs stand behind them. CI of commit 5bdf318 ran the whole
-loop as it is now (the leaves have since been redrawn with the same devices and connections,
-and the whole-loop decks have moved from KLU to Sparse 1.3). CI of commit c7e82e3 ran the model,
-agreement, counter and flow benches; its whole-loop benches ran behavioural sequencer views
-that were then taken back (doc/ci_time.md), so only its model and logic figures are quoted
-below, and its whole-loop figures only where said.
+the sequencers' logic views. They come from CI of commit 72f4589, except where a row says
+otherwise. That run was red because one settling run stalled in the solver; the settle deck has
+since gone back to Sparse 1.3, and the row's figure at tt with the 100 us ramp is from a
+`signoff sim` of the settle bench on the deck as it now is.
 
 | Parameter | Conditions | Figure | Limit | Source, run |
 |---|---|---|---|---|
-| fPTAT | tt, 1.8 V, 27 C | 278.34 kHz | 266 to 294 kHz | whole loop, CI of 5bdf318 |
-| Sensitivity | nominal part, tt, 0 to 70 C | 0.924 kHz/C (0.33 %/C at 27 C), 15.1 counts/C at N = 16,384 | | model, CI of c7e82e3 (265.08 kHz at 0 C, 329.78 kHz at 70 C) |
-| Trimmed error, 3σ of 20 parts | 0 to 70 C, 1.62 to 1.98 V, trim at 35 C and 1.8 V | 0.51 C tt, 0.47 C ss_cold, 0.67 C ff_hot | ±2.5 C (stretch ±1.5 C) | model, CI of c7e82e3 |
-| Residual bow of the conversion | nominal parts, 1.8 V | 0.20 to 0.27 C at 0 C, 0.06 to 0.24 C at 70 C | | model, CI of c7e82e3 (rows bow_0c to bow_70c) |
-| Untrimmed error, 3σ of 20 parts | nominal gain G0 | −0.8 to +3.8 C tt, −1.6 to +5.1 C ss_cold, −1.7 to +5.2 C ff_hot | reported only | model, CI of c7e82e3 |
-| Model against the loop, fPTAT(70 C)/fPTAT(0 C) | each corner's process and supply | −0.196 % tt, −0.261 % ss_cold, −1.417 % ff_hot with the logic views; 0.145, 0.289 and 0.212 % with the behavioural views of CI of c7e82e3 | 0.3 % | model and whole loop; hand run of the agreement bench and CI of c7e82e3; missed at ff_hot, where the loop sits on fREF/4 at 0 C (doc/model.md) |
-| Line sensitivity | tt, 27 C, 1.62 to 1.98 V | 0.359 %/V (own noise 0.11 %/V, 1σ) | 1.5 %/V | whole loop, CI of 5bdf318 |
-| Supply injection, two phases | 100 mV p-p, 4.7 MHz square wave on VDD through 50 Ω | 0.061 / 0.047 % tt, 0.104 / 0.121 % ss_cold, 0.203 / 0.152 % ff_hot | 0.15 % | whole loop, CI of 5bdf318; missed at ff_hot (signoff/pending) |
-| Power | tt, 1.8 V, 27 C | 1.879 uW | 2.5 uW (stretch 1.2 uW, missed) | whole loop with the views' energy at tt, CI of 5bdf318 |
-| Settling to 0.3 % | 10 us / 100 us supply ramp | 109 / 100 us tt, 124 / 102 us ss_cold, 101 / 95 us ff_hot | 300 us | whole loop, CI of 5bdf318 |
-| PTAT generator start-up to 1 % | 10 us / 100 us ramp | 56 / 31 us tt, 61 / 47 us ss_cold, 38 / 18 us ff_hot | 100 us | ptat_gen bench, CI of 5bdf318 |
-| OTA loop phase margin | | 67.2 deg tt, 69.7 ss_cold, 63.8 ff_hot | 55 deg | OTA loop bench, CI of 5bdf318 |
-| Counter against the VCO's edges, lock | whole loop with the counter, N = 64, every corner | 0 counts, 0 windows, locked | 0, 0, locked | co-simulation, CI of 5bdf318 |
-| Counter bench and reset test | Icarus, model's fPTAT | 0 failures, 0 unknown outputs | 0, 0 | CI of c7e82e3 |
-| Counter timing after the stock flow, 5 % derate | sky130hd, slow and fast | setup 323.95 / 330.67 ns, hold 0.172 / 0.132 ns, 0 route violations | ≥ 0 ns, 0 | CI of c7e82e3 |
+| fPTAT | tt, 1.8 V, 27 C | 278.38 kHz | 266 to 294 kHz | whole loop |
+| Sensitivity | nominal part, tt, 0 to 70 C | 0.924 kHz/C (0.33 %/C at 27 C), 15.1 counts/C at N = 16,384 | | model (265.08 kHz at 0 C, 329.78 kHz at 70 C) |
+| Trimmed error, 3σ of 20 parts | 0 to 70 C, 1.62 to 1.98 V, trim at 35 C and 1.8 V | 0.51 C tt, 0.47 C ss_cold, 0.67 C ff_hot | ±2.5 C (stretch ±1.5 C) | model |
+| Residual bow of the conversion | nominal parts, 1.8 V | 0.20 to 0.27 C at 0 C, 0.06 to 0.24 C at 70 C | | model (rows bow_0c to bow_70c) |
+| Untrimmed error, 3σ of 20 parts | nominal gain G0 | −0.8 to +3.8 C tt, −1.6 to +5.1 C ss_cold, −1.7 to +5.2 C ff_hot | reported only | model |
+| Model against the loop, fPTAT(70 C)/fPTAT(0 C) | each corner's process and supply | −0.275 % tt, −0.311 % ss_cold, −1.335 % ff_hot | 0.3 % | model and whole loop; missed at ss_cold and ff_hot, where the loop sits on fREF/4 at 0 C (doc/model.md) |
+| Line sensitivity | tt, 27 C, 1.62 to 1.98 V | 0.272 %/V (own noise 0.11 %/V, 1σ) | 1.5 %/V | whole loop |
+| Supply injection, two phases | 100 mV p-p, 4.7 MHz square wave on VDD through 50 Ω | 0.102 / 0.078 % tt, 0.121 / 0.118 % ss_cold, 0.168 / 0.164 % ff_hot | 0.15 % | whole loop; missed at ff_hot (signoff/pending) |
+| Power | tt, 1.8 V, 27 C | 1.918 uW | 2.5 uW (stretch 1.2 uW, missed) | whole loop with the views' energy at tt |
+| Settling to 0.3 % | 10 us / 100 us supply ramp | 109 / 100 us tt, 124 / 102 us ss_cold, 101 / 92 us ff_hot | 300 us | whole loop; tt with the 100 us ramp from the hand run named above |
+| PTAT generator start-up to 1 % | 10 us / 100 us ramp | 55 / 31 us tt, 61 / 47 us ss_cold, 39 / 18 us ff_hot | 100 us | ptat_gen bench |
+| OTA loop phase margin | | 67.2 deg tt, 69.7 ss_cold, 63.8 ff_hot | 55 deg | OTA loop bench |
+| Counter against the VCO's edges, lock | whole loop with the counter, N = 64, every corner | 0 counts, 0 windows, locked | 0, 0, locked | co-simulation |
+| Counter bench and reset test | Icarus, model's fPTAT | 0 failures, 0 unknown outputs | 0, 0 | logic |
+| Counter timing after the stock flow, 5 % derate | sky130hd, slow and fast | setup 323.95 / 330.67 ns, hold 0.172 / 0.132 ns, 0 route violations | ≥ 0 ns, 0 | flow |
 | Lock time | after settling | three windows at most, 49 ms at N = 16,384 | | from the lock rule |
 
 ## Trim and conversion
@@ -123,8 +121,7 @@ over the corners, and the node should trim and read only after lock.
 ## Curves
 
 The plots are made by `scripts/datasheet_plots.py` (`make plots`) from the spec/values.csv of
-CI of commit c7e82e3. The model's curves do not depend on the sequencer views; the whole-loop
-points and the settling curve come from that run's behavioural views, which were taken back.
+CI of commit 72f4589.
 
 ![fPTAT against temperature](fptat_temperature.png)
 

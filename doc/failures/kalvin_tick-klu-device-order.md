@@ -22,6 +22,12 @@ it took 7.7 and 8.7 s against 8.1 and 10.6 s with Sparse 1.3 (hand runs of the l
 cd3ca2b, six at once). The whole loop bench
 at tt took 459 s against 511 s, reading 278.38 against 278.36 kHz and 1.918 against 1.963 uW
 (`signoff sim` of loop at tt side by side on copies of cd3ca2b; the power figure's own noise
-is larger). The whole-loop decks and the start-up bench run `.option klu pivrel=1e-2`; the
-sequencer bench and the model's operating points keep the default threshold, with which they
-were checked after the redraw.
+is larger). The whole-loop decks and the start-up bench went to `.option klu pivrel=1e-2`.
+
+That was not the whole cure. In CI of commit 72f4589 every run of those decks finished except
+the settling run at tt with the 100 us ramp, which had not finished after its 20 minutes. The
+settle deck is back on Sparse 1.3. The other decks keep KLU at 1e-2, with which every one of
+their runs finished in that CI, and the sequencer bench and the model's operating points keep
+the default threshold, with which they were checked after the redraw. KLU is fragile on this
+circuit in a way that no run short of the whole CI shows, so a new deck should start on Sparse
+1.3.
