@@ -86,6 +86,7 @@ periods from 180 us.
 | 2. X as the OTA holds it (CS2 as a conductance) | −0.24 % | −0.32 % | −1.46 % | nominal model runs of commit 04461d7 at each corner against the loop figures of attempt 1 |
 | 3. Clocked blocks in place of operating points | −0.61 % | not run | not run | `make model-sc` at tt, the deck of commit c849c8e |
 | Model of attempt 2 against a loop with behavioural sequencer views (taken back) | 0.145 % | 0.289 % | 0.212 % | CI of commit c7e82e3 (magnitudes) |
+| Model of attempt 2 against the loop with the logic views, on KLU with a pivot threshold of 1e-2 | −0.275 % | −0.311 % | −1.335 % | CI of commit 72f4589 |
 
 The loop read 254.24 / 317.06 kHz (tt), 256.33 / 319.93 kHz (ss_cold) and 249.51 /
 315.23 kHz (ff_hot) at 0 / 70 C, against the model's 265.08 / 329.78, 266.01 / 330.96 and
@@ -104,6 +105,9 @@ With the behavioural views of CI of c7e82e3 the loop read 255.11 / 317.84 kHz at
 320.24 kHz at ss_cold and 252.0 / 314.4 kHz at ff_hot, and the row was met at every corner:
 the same model, a loop whose only change was the sequencers' edges, and a 0 C point at ff_hot
 no longer on fREF/4. The agreement figure therefore moves with the edges that set the pull.
+CI of commit 72f4589, with the logic views again and the loop decks on KLU, read 254.24 /
+317.17 kHz at tt, 256.35 / 319.94 kHz at ss_cold and 249.66 / 315.02 kHz at ff_hot, so the
+0 C point at ff_hot sits on fREF/4 again and the row is missed at ss_cold and ff_hot.
 
 The row stands on signoff/pending until the pull onto ratios of fREF is found and removed
 (pending lockin_dead_band), after which the agreement is to be measured again.
