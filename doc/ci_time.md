@@ -135,6 +135,7 @@ noise; its limit is 1.5 %/V.
 | CI of 171c2b2 | 26.0 min | 173.6 min | green, every figure equal to those of 5bdf318; every run took about 18 % longer than in 5bdf318's CI, on the same circuit and decks, so the machine's speed varies by that much from run to run |
 | CI of c7e82e3 (with the model, agreement, counter and flow benches and the start-up and lock faults; behavioural sequencer views; Sparse 1.3) | 38.2 min | 211.1 min | red: the sequencer bench at ff_hot timed out; inject 40.4, settle 40.6, cosim 42.8, ptat_start 10.9, sequencers 7.9 (two runs), line 7.4, loop 5.8 minutes, and the model, agreement, counter and flow benches (which print no analysis time) the rest |
 | CI of 72f4589 (KLU with a pivot threshold of 1e-2 in the whole-loop decks and the start-up bench; XSPICE views; the agreement bench's loops and the model's operating points side by side) | 36.4 min | 241.9 min | red: the settling run at tt with the 100 us ramp stalled in KLU until its 20-minute time-out (the deck is back on Sparse 1.3); without it the spec runs would have ended after 29.5 minutes, and the faults took 2.1 minutes after them (5.4 before). Elapsed minutes per bench, with up to 11 processes on 8 cores in the first 10 minutes: inject 48.0, agreement about 47, cosim 36.6, settle 18.9 over its five good runs, line 12.9, ptat_start 11.4, loop 11.1, sequencers 9.2 |
+| CI of 4f757fe (as 72f4589, with the settle deck back on Sparse 1.3) | 37.0 min | 258.1 min | green, SIGNOFF OPEN; every figure but settling equal to those of 72f4589. The six settle runs took 59.1 minutes (9.9 each, against 7.8 with KLU), and the last of them started at 23.9 minutes and ended the spec runs at 34.1. Elapsed minutes per bench: settle 59.1, inject 51.2 (longest 17.7), cosim 40.6, line 13.7, ptat_start 12.1, loop 11.7, sequencers 9.7, agreement about 53 over its six loop runs (8.6 to 9.4 minutes per corner, two runs side by side); faults 2.3 after the spec runs. Every run took about 8 % longer than in CI of 72f4589 |
 
 Each bench in CI of 5bdf318 (`make run-times`, elapsed minutes of runs that each had a core):
 
@@ -160,9 +161,9 @@ bypass, breakpoints, the views' event-driven instances). The whole-loop runs are
 as their windows and the settling row allow, and what remains is the cost of each time point,
 of which the views' event-driven instances are the largest part that no figure needs.
 
-With the model, agreement, counter and flow benches in, CI takes about 220 CPU minutes and,
-by the times of CI of 72f4589 less its 20-minute stall, would take about 32 minutes on 8 cores. The
-budget stays unmet and the row ci_time in signoff/pending says so. The remaining cost is the
-same as before: whole-loop time points, now also in the agreement bench's six runs. Sequencer
-views without event-driven instances saved about a third on the loop-like runs in the hand
-runs above, but nothing on the inject bench, and they need the leaves' own edge order first.
+With the model, agreement, counter and flow benches in, CI of 4f757fe took 37.0 minutes and
+258.1 CPU minutes, and the budget stays unmet; the row ci_time in signoff/pending says so. The
+remaining cost is the same as before, whole-loop time points, and the agreement bench's six
+loop runs now cost about as much as the inject bench. Sequencer views without event-driven
+instances saved about a third on the loop-like runs in the hand runs above, but nothing on the
+inject bench, and they need the leaves' own edge order first.

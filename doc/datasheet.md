@@ -55,10 +55,8 @@ N is 2^WINDOW_LOG2 = 16384 by default, so a count is about 4,600 at 27 C.
 
 Figures name their source: the model (operating points of the blocks with the kit's mismatch,
 `doc/model.md`), or the whole loop in transistors with ptat_core extracted from its layout and
-the sequencers' logic views. They come from CI of commit 72f4589, except where a row says
-otherwise. That run was red because one settling run stalled in the solver; the settle deck has
-since gone back to Sparse 1.3, and the row's figure at tt with the 100 us ramp is from a
-`signoff sim` of the settle bench on the deck as it now is.
+the sequencers' logic views. They come from CI of commit 4f757fe, except where a row says
+otherwise.
 
 | Parameter | Conditions | Figure | Limit | Source, run |
 |---|---|---|---|---|
@@ -71,7 +69,7 @@ since gone back to Sparse 1.3, and the row's figure at tt with the 100 us ramp i
 | Line sensitivity | tt, 27 C, 1.62 to 1.98 V | 0.272 %/V (own noise 0.11 %/V, 1σ) | 1.5 %/V | whole loop |
 | Supply injection, two phases | 100 mV p-p, 4.7 MHz square wave on VDD through 50 Ω | 0.102 / 0.078 % tt, 0.121 / 0.118 % ss_cold, 0.168 / 0.164 % ff_hot | 0.15 % | whole loop; missed at ff_hot (signoff/pending) |
 | Power | tt, 1.8 V, 27 C | 1.918 uW | 2.5 uW (stretch 1.2 uW, missed) | whole loop with the views' energy at tt |
-| Settling to 0.3 % | 10 us / 100 us supply ramp | 109 / 100 us tt, 124 / 102 us ss_cold, 101 / 92 us ff_hot | 300 us | whole loop; tt with the 100 us ramp from the hand run named above |
+| Settling to 0.3 % | 10 us / 100 us supply ramp | 113 / 100 us tt, 125 / 106 us ss_cold, 104 / 92 us ff_hot | 300 us | whole loop |
 | PTAT generator start-up to 1 % | 10 us / 100 us ramp | 55 / 31 us tt, 61 / 47 us ss_cold, 39 / 18 us ff_hot | 100 us | ptat_gen bench |
 | OTA loop phase margin | | 67.2 deg tt, 69.7 ss_cold, 63.8 ff_hot | 55 deg | OTA loop bench |
 | Counter against the VCO's edges, lock | whole loop with the counter, N = 64, every corner | 0 counts, 0 windows, locked | 0, 0, locked | co-simulation |
@@ -121,7 +119,7 @@ over the corners, and the node should trim and read only after lock.
 ## Curves
 
 The plots are made by `scripts/datasheet_plots.py` (`make plots`) from the spec/values.csv of
-CI of commit 72f4589.
+CI of commit 4f757fe.
 
 ![fPTAT against temperature](fptat_temperature.png)
 
