@@ -36,8 +36,11 @@ So the presence of any XSPICE event-driven instance adds the points, whatever it
 scale: one adc_bridge on a DC level adds 12 % more time points, all of them at the pulse's
 breakpoints. No option changed it (the gates' delays, the bridges' thresholds, trtol,
 minbreak and itl4 left the count of time points unchanged to the last digit). A view of the sequencers that
-needs no event-driven instance would take about a third off every whole-loop run, and the
-views are due to be redone with the leaves' edge order and delays in any case.
+needs no event-driven instance was expected to take about a third off every whole-loop run.
+Views that switch like the XSPICE ones without such an instance took 16 % off the loop bench
+and little off the inject and agreement benches (below), so most of those points do follow the
+switching once the view switches. The views are due to be redone with the leaves' edge order
+and delays in any case.
 
 ## What was changed
 
@@ -72,7 +75,10 @@ their output edges came, by their constants, about 1.3 ns earlier than the XSPIC
 against the clock phases (the mechanism of DR-16), and the sequencer bench at ff_hot, with KLU,
 did not finish within its 10 minutes. Views of the same kind timed like the XSPICE primitives
 saved no time on the inject bench at ff_hot (1252 s against 1199 s, `signoff sim` side by side
-on cd3ca2b), and their injection figure there moved by 0.06 % with 0.23 ns of edge timing
+on cd3ca2b), 16 % on the loop bench at tt (386 s against 460 s, 278.37 against 278.38 kHz and
+1.976 against 1.918 uW) and 3 % on the agreement bench at tt (261 and 278 s against 278 and
+275 s, with the ratio error moving from 0.275 to 0.315 %; both `signoff sim` side by side on
+a612480), and their injection figure at ff_hot moved by 0.06 % with 0.23 ns of edge timing
 (doc/failures/sequencer_views-behavioural.md). Views of this kind need the leaves' edge order
 and delays (DR-17) first.
 
@@ -135,7 +141,7 @@ noise; its limit is 1.5 %/V.
 | CI of 171c2b2 | 26.0 min | 173.6 min | green, every figure equal to those of 5bdf318; every run took about 18 % longer than in 5bdf318's CI, on the same circuit and decks, so the machine's speed varies by that much from run to run |
 | CI of c7e82e3 (with the model, agreement, counter and flow benches and the start-up and lock faults; behavioural sequencer views; Sparse 1.3) | 38.2 min | 211.1 min | red: the sequencer bench at ff_hot timed out; inject 40.4, settle 40.6, cosim 42.8, ptat_start 10.9, sequencers 7.9 (two runs), line 7.4, loop 5.8 minutes, and the model, agreement, counter and flow benches (which print no analysis time) the rest |
 | CI of 72f4589 (KLU with a pivot threshold of 1e-2 in the whole-loop decks and the start-up bench; XSPICE views; the agreement bench's loops and the model's operating points side by side) | 36.4 min | 241.9 min | red: the settling run at tt with the 100 us ramp stalled in KLU until its 20-minute time-out (the deck is back on Sparse 1.3); without it the spec runs would have ended after 29.5 minutes, and the faults took 2.1 minutes after them (5.4 before). Elapsed minutes per bench, with up to 11 processes on 8 cores in the first 10 minutes: inject 48.0, agreement about 47, cosim 36.6, settle 18.9 over its five good runs, line 12.9, ptat_start 11.4, loop 11.1, sequencers 9.2 |
-| CI of 4f757fe (as 72f4589, with the settle deck back on Sparse 1.3) | 37.0 min | 258.1 min | green, SIGNOFF OPEN; every figure but settling equal to those of 72f4589. The six settle runs took 59.1 minutes (9.9 each, against 7.8 with KLU), and the last of them started at 23.9 minutes and ended the spec runs at 34.1. Elapsed minutes per bench: settle 59.1, inject 51.2 (longest 17.7), cosim 40.6, line 13.7, ptat_start 12.1, loop 11.7, sequencers 9.7, agreement about 53 over its six loop runs (8.6 to 9.4 minutes per corner, two runs side by side); faults 2.3 after the spec runs. Every run took about 8 % longer than in CI of 72f4589 |
+| CI of 4f757fe (as 72f4589, with the settle deck back on Sparse 1.3) | 37.0 min | 258.1 min | green, SIGNOFF OPEN; every figure but settling equal to those of 72f4589. The six settle runs took 59.1 minutes (9.9 each, against 7.8 with KLU), and the last of them started at 23.9 minutes and ended the spec runs at 34.1. Elapsed minutes per bench: settle 59.1, inject 51.2 (longest 17.7), cosim 40.6, line 13.7, ptat_start 12.1, loop 11.7, sequencers 9.7, agreement about 53 over its six loop runs (8.6 to 9.4 minutes per corner, two runs side by side); faults 2.3 after the spec runs. Every run took 5 to 13 % longer than in CI of 72f4589 |
 
 Each bench in CI of 5bdf318 (`make run-times`, elapsed minutes of runs that each had a core):
 
@@ -164,6 +170,9 @@ of which the views' event-driven instances are the largest part that no figure n
 With the model, agreement, counter and flow benches in, CI of 4f757fe took 37.0 minutes and
 258.1 CPU minutes, and the budget stays unmet; the row ci_time in signoff/pending says so. The
 remaining cost is the same as before, whole-loop time points, and the agreement bench's six
-loop runs now cost about as much as the inject bench. Sequencer views without event-driven
-instances saved about a third on the loop-like runs in the hand runs above, but nothing on the
-inject bench, and they need the leaves' own edge order first.
+loop runs now cost about as much as the inject bench. Views without event-driven instances,
+timed like the XSPICE ones, save 16 % on the loop bench and little on the inject and agreement
+benches, so those instances are a smaller part of the cost than the hand runs above suggested,
+and most of it follows the edges themselves. A budget of about 150 CPU minutes needs fewer
+whole-loop microseconds, and the agreement bench's six runs from power-up are the largest new
+part of them.

@@ -25,6 +25,8 @@ scratch comparison deck. It showed two more things:
   0.139 / 0.158 % with the XSPICE views (`signoff sim` side by side on cd3ca2b), so the
   injection figure moves by about 0.06 % for 0.23 ns of edge timing.
 
-It saved no time on that bench (1252 s against 1199 s), so it was not taken either. The XSPICE
+It saved no time on that bench (1252 s against 1199 s), 16 % on the loop bench at tt and 3 %
+on the agreement bench at tt, whose figure it moved from 0.275 to 0.315 %, so it was not taken
+either (doc/ci_time.md). The XSPICE
 views stay in spice/sequencer_logic.spice, and views of the leaves' own edge order and delays
 (DR-17) are the next step.
