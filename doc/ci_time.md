@@ -100,6 +100,12 @@ Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt
 - The cosim run stopped after its last complete window by a latch and a `stop when`: 4.7 % of
   that bench for two more event-driven instances and a stop condition.
 - The line bench as two runs from power-up: about 10 % more CPU than the single 535 us run.
+- A start nearer lock, so that each run pays less of the power-up (hand runs of the loop
+  netlist of a612480 at tt, 200 us). With the supply at full from the operating point, with or
+  without `.ic` of VOUT and the OTA's gate at their locked values (0.931 and 0.486 V), the loop
+  gave no fPTAT edge in 200 us. With the same `.ic` under the 10 us ramp, fPTAT overshot to
+  665 kHz and was no nearer its final value at 140 us than the plain start, which reads within
+  0.01 % of it from 140 us in 10-period windows.
 
 ## Figures before and after
 
