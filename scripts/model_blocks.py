@@ -27,34 +27,30 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 
 
 def controls(table):
-    """Control blocks of four ngspice runs, which go side by side on one thread each: at 1.8 V
-    one run per temperature, a DC sweep over the ring's nine states; at the supply ends one
-    run, state 0 over the three temperatures, for the supply coefficients."""
+    """Control blocks of four ngspice runs, which go side by side on one thread each, with the
+    tables that each writes: at 1.8 V one run per temperature, a DC sweep over the ring's nine
+    states; at the supply ends one run, state 0 over the three temperatures, for the supply
+    coefficients."""
     columns = ["let state_n = v(state)", "let temp_c = v(temp)", "let vdd_v = v(vdd)", "let vs2 = v(s2)", "let vx = v(x)",
                "let im1 = i(vm1)", "let im2 = i(vm2)", "let icopy = i(vmc)", "let icmp = -i(vvout)",
                "let ifcopy = i(vicopy)", "let ics2 = i(vmx)"]
     start = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    runs = {}
+    end = ["rusage time", ".endc"]
+    runs = []
     for temp in TEMPS_C:
         name = f"{table}.{temp:g}c"
-        runs[name] = start + [f"option temp={temp:g}", f"alter vdd dc={NOMINAL_V}", f"alter vftoi dc={NOMINAL_V}",
-                              f"dc vstate 0 {ROTATOR9_STATES - 1} 1"] + columns + [f"wrdata {name} {' '.join(COLUMNS)}"]
+        runs.append((start + [f"option temp={temp:g}", f"alter vdd dc={NOMINAL_V}", f"alter vftoi dc={NOMINAL_V}",
+                              f"dc vstate 0 {ROTATOR9_STATES - 1} 1"] + columns
+                     + [f"wrdata {name} {' '.join(COLUMNS)}"] + end, [name]))
     sweep_temps = f"temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}"
-    ends = start + ["alter vstate dc=0"]
+    ends, names = start + ["alter vstate dc=0"], []
     for vdd in SUPPLIES_V:
         if vdd != NOMINAL_V:
-            name = f"{table}.{vdd:g}v"
+            names.append(f"{table}.{vdd:g}v")
             ends += [f"alter vdd dc={vdd}", f"alter vftoi dc={vdd}", f"dc {sweep_temps}"] + columns
-            ends.append(f"wrdata {name} {' '.join(COLUMNS)}")
-    runs[f"{table}.ends"] = ends
-    return {name: lines + ["rusage time", ".endc"] for name, lines in runs.items()}
-
-
-def tables_of(runs):
-    """The table files that the runs write (the supply-end run writes one per supply)."""
-    names = [name for name in runs if not name.endswith(".ends")]
-    return names + [f"{name[:-len('.ends')]}.{vdd:g}v" for name in runs if name.endswith(".ends")
-                    for vdd in SUPPLIES_V if vdd != NOMINAL_V]
+            ends.append(f"wrdata {names[-1]} {' '.join(COLUMNS)}")
+    runs.append((ends + end, names))
+    return runs
 
 
 def deck(header, netlist, root, control):
@@ -135,7 +131,7 @@ def main():
         old.unlink()
     runs = controls(work / "model_blocks.table")
     started = []
-    for index, (name, control) in enumerate(runs.items()):
+    for index, (control, _) in enumerate(runs):
         deck_path = work / f"model_blocks_{index}.sp"
         deck_path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, control))
         started.append((deck_path, subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=work,
@@ -153,7 +149,7 @@ def main():
     if failed:
         sys.exit(f"model blocks: ngspice failed ({failed}); see {work / 'model_blocks.log'}")
     try:
-        points = parse(tables_of(runs))
+        points = parse([name for _, names in runs for name in names])
     except (OSError, ValueError, IndexError) as error:
         sys.exit(f"model blocks: {error}; see {work / 'model_blocks.log'}")
     write_params(args.params, points, os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED") or "none (no mismatch)")

@@ -1,9 +1,7 @@
 * kalvin-tick blocks with their switched capacitors clocked: the switched-capacitor terms
 * that the model's operating points leave out
 .include spice/sequencer_logic.spice
-* KLU with a pivot threshold of 1e-2, as in the whole-loop decks
-* (doc/failures/kalvin_tick-klu-device-order.md)
-.option klu pivrel=1e-2
+* Sparse 1.3, as in the whole-loop decks (doc/failures/kalvin_tick-klu-device-order.md)
 
 * supplies: ftoi on its own source
 vdd vdd 0 {vdd}
