@@ -30,7 +30,9 @@ acounter [clk_ref rst_n fptat tm]
 .control
 set num_threads=1
 save fptat_pin vdd_pin
-tran 10n 500u
+* 400 us: five complete windows of 64 clk_ref cycles after reset at every corner, of which the
+* first ones fall before the loop settles and the last ones after lock is raised
+tran 10n 400u
 eprvcd clk_ref fptat rst_n count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 valid lock > cosim.vcd
 
 * run time: ngspice gives elapsed seconds here, which are the CPU seconds of a run with a core

@@ -23,12 +23,13 @@ vlevel level 0 {vdd / 2}
 .control
 set num_threads=1
 save fptat_pin vdd_pin vsupply#branch level vref_src xdut.x xdut.cs2 xdut.phi1f xdut.phi2f
-tran 10n 430u
+tran 10n 360u
 
-* mean frequency over 40 periods after settling (the loop settles in about 150 us); the run
-* is long enough for 40 periods at 225 kHz, below a slow part at 0 C
-meas tran t_first when v(fptat_pin)=v(level) rise=1 from=250u
-meas tran t_last when v(fptat_pin)=v(level) rise=41 from=250u
+* mean frequency over 40 periods from 180 us, when the loop is within 0.3 % of its final value
+* at every corner and its tail (6 to 17 us) has died; the run is long enough for 40 periods at
+* 225 kHz, below a slow part at 0 C
+meas tran t_first when v(fptat_pin)=v(level) rise=1 from=180u
+meas tran t_last when v(fptat_pin)=v(level) rise=41 from=180u
 let fptat_khz = 40 / (t_last - t_first) / 1e3
 
 * power over the same interval
@@ -44,8 +45,8 @@ meas tran vx_max max v(xdut.x) from=t_first to=t_last
 meas tran vx_min min v(xdut.x) from=t_first to=t_last
 let x_step_mv = (vx_max - vx_min) * 1e3
 * read 20 ns before each phase ends, clear of the 9 ns gap between phases
-meas tran phi1_end when v(xdut.phi1f)=v(level) fall=20 from=250u
-meas tran phi2_end when v(xdut.phi2f)=v(level) fall=20 from=250u
+meas tran phi1_end when v(xdut.phi1f)=v(level) fall=20 from=180u
+meas tran phi2_end when v(xdut.phi2f)=v(level) fall=20 from=180u
 let phi1_read = phi1_end - 20n
 let phi2_read = phi2_end - 20n
 meas tran vcs2_sampled find v(xdut.cs2) at=phi1_read

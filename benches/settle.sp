@@ -3,8 +3,9 @@
 .include build/bench/kalvin_tick_logic.spice
 .include spice/sequencer_logic.spice
 
-* Sparse 1.3, not KLU: with KLU, even at a pivot threshold of 1e-2, the run at tt with the
-* 100 us ramp had not finished after 20 minutes (doc/failures/kalvin_tick-klu-device-order.md)
+* KLU with a pivot threshold of 1e-1: at 1e-2 the run at tt with the 100 us ramp had not
+* finished after 20 minutes (doc/failures/kalvin_tick-klu-device-order.md)
+.option klu pivrel=1e-1
 
 xdut vdd_pin 0 fref_pin vref_pin fptat_pin kalvin_tick_logic
 
@@ -15,9 +16,11 @@ rsupply vdd_src vdd_pin 1
 * fREF, VREF and the counter's clock input
 .include benches/node_side.inc
 
-* run to 390 us after VDD reaches 1.62 V: the 300 us limit, then the 20 periods of the final
-* value (78 us at ss_cold's 256 kHz, 90 us at 222 kHz)
-.tran 10n {ramp_us * 1u * 1.62 / vdd + 390u}
+* run to 310 us after VDD reaches 1.62 V: the trace's last point at 300 us, and the 20 periods
+* of the final value (78 us at ss_cold's 256 kHz, 90 us at 222 kHz) from about 220 us; a run
+* still outside the band within those periods is refused by settle_check as too short, so a
+* settling later than about 220 us fails here rather than passing
+.tran 10n {ramp_us * 1u * 1.62 / vdd + 310u}
 
 .control
 set num_threads=1

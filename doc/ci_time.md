@@ -65,6 +65,9 @@ Later, with the model, agreement, counter and flow benches added to CI:
 | KLU with a pivot threshold of 1e-2 in the whole-loop decks and the start-up bench (the settle deck went back to Sparse 1.3 after a stall in CI of 72f4589) | −10 % on the loop bench at tt (459 s against 511 s), 278.38 against 278.36 kHz; the start-up bench's ff_hot runs finish again (83 and 117 s) with Sparse 1.3's figures | `signoff sim` of loop at tt and ptat_start at ff_hot on copies of cd3ca2b (doc/failures/kalvin_tick-klu-device-order.md) |
 | The agreement bench runs its 0 and 70 C loops side by side | its run at tt takes 5.9 minutes of wall time, against about 11 one after the other, for the same CPU | `signoff sim` of agreement at tt on a copy of cd3ca2b |
 | The model's operating points as four ngspice runs side by side | two samples at tt in 12 s of wall time against 24 s, for 22 % more CPU (the kit is read four times), with equal parameter files; the start-up fault runs its 60 model runs one after another, which took 5.4 minutes at the end of CI of c7e82e3 | `signoff sim` of model at tt with two samples, on copies of cd3ca2b |
+| Settle on KLU with a pivot threshold of 1e-1, ending 310 us after VDD reaches 1.62 V (the settling trace's last point at 300 us) in place of 390 us | the six runs took 5.9 to 6.9 minutes with seven others at once, against 9.9 each on Sparse 1.3 in CI of 4f757fe; settling 109.5 / 100.4 us at tt, 124.5 / 110.2 at ss_cold and 98.1 / 88.9 at ff_hot (10 / 100 us ramp), against 113 / 100, 125 / 106 and 104 / 92, each within one or two fPTAT periods; every trace row kept | `signoff sim` of settle at tt, ss_cold and ff_hot on a copy of f226b7c, six runs and two others at once |
+| Cosim ends at 400 us, not 500 us | 7.2 to 7.9 minutes a run with six or seven others at once; five complete windows in place of seven at every corner, count_error 0, lock_error 0 and locked 1 at each | `signoff sim` of cosim at tt, ss_cold and ff_hot on a copy of f226b7c |
+| Loop measured from 180 us, as the inject and agreement benches are, and ending at 360 us, not 430 us | 395 s at tt with six others at once; 278.31 kHz and 1.899 uW against 278.38 kHz and 1.918 uW in CI of 4f757fe, within the 0.03 % between power-up paths and the power figure's noise | `signoff sim` of loop at tt on a copy of f226b7c |
 
 Sequencer views built from smooth controlled sources and capacitors, in place of the XSPICE
 primitives, were tried and not taken. In hand runs of the first 60 us of the loop at tt they
@@ -106,6 +109,24 @@ Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt
   gave no fPTAT edge in 200 us. With the same `.ic` under the 10 us ramp, fPTAT overshot to
   665 kHz and was no nearer its final value at 140 us than the plain start, which reads within
   0.01 % of it from 140 us in 10-period windows.
+- Fewer devices or iterations per time point (hand runs of the first 40 us of the loop netlist
+  of f226b7c at tt, one run alone): 25.6 s, 10,054 time points (1,608 of them rejected) and
+  36,673 Newton iterations as it stands. Without the extracted core's 64 dummy fingers, whose
+  terminals all sit on VSS, it took 21.0 s (-18 %); not taken, since the dummies are the
+  layout's matching and the extraction is signoff's. itl4 = 40 and trtol = 1 gave the same time
+  points to the last one; chgtol 1e-16 doubled them; KLU's pivot threshold at 1e-1 and 5e-1
+  read 23.9 and 25.3 s and Sparse 1.3 27.7 s. Eight copies at once took 27.0 to 32.6 s each.
+- KLU's pivot threshold at 1e-1 in the loop and inject decks: the loop at tt took 391 s against
+  395 s side by side and read 278.28 against 278.31 kHz; the inject runs took 928, 846 and 949 s
+  at tt, ss_cold and ff_hot and read 0.064 / 0.072, 0.100 / 0.103 and 0.138 / 0.156 % for
+  the two phases (CI of 4f757fe: 0.102 / 0.078, 0.121 / 0.118 and 0.168 / 0.164 %), so the
+  solver's threshold moves the injection figure by up to 0.04 %, about one window's noise, and
+  saves no time (`signoff sim` on a copy of f226b7c, seven runs at once). Only the settle deck
+  took it, where it replaces Sparse 1.3.
+- The inject bench as two runs side by side inside one command bench, as the agreement bench
+  runs its loops: its longest run would fall by about a quarter, but CI keeps all eight cores
+  busy from its first run to its last, so the power-up paid twice (about 8 % more CPU on that
+  bench) would end CI later, not sooner (an estimate from the run times above, not a run).
 
 ## Figures before and after
 

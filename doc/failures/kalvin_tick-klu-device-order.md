@@ -26,8 +26,15 @@ is larger). The whole-loop decks and the start-up bench went to `.option klu piv
 
 That was not the whole cure. In CI of commit 72f4589 every run of those decks finished except
 the settling run at tt with the 100 us ramp, which had not finished after its 20 minutes. The
-settle deck is back on Sparse 1.3. The other decks keep KLU at 1e-2, with which every one of
-their runs finished in that CI, and the sequencer bench and the model's operating points keep
-the default threshold, with which they were checked after the redraw. KLU is fragile on this
-circuit in a way that no run short of the whole CI shows, so a new deck should start on Sparse
-1.3.
+settle deck went back to Sparse 1.3, where its six runs took 9.9 minutes each in CI of
+4f757fe. The other decks keep KLU at 1e-2, with which every one of their runs finished in that
+CI, and the sequencer bench and the model's operating points keep the default threshold, with
+which they were checked after the redraw.
+
+The settle deck then went to KLU with a threshold of 1e-1. All six runs finished in 5.9 to 6.9
+minutes with seven others at once (`signoff sim` of settle at tt, ss_cold and ff_hot on a copy
+of f226b7c, ending 310 us after VDD reaches 1.62 V), with settling times within one or two
+fPTAT periods of the Sparse 1.3 runs. The same threshold on the loop deck at tt changed
+neither its time (391 s against 395 s side by side) nor its figures beyond their noise
+(278.28 against 278.31 kHz), so the other decks keep 1e-2. A new deck, or a changed netlist,
+needs each of its runs seen to the end with `signoff sim` before it goes into CI.
