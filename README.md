@@ -33,23 +33,23 @@ The slope rests on the capacitor ratio CS1:CS2 = 14:6, not on an absolute capaci
 ## Results
 
 The figures in the first table are from `signoff run` of `signoff/kalvin_tick.toml`, run by
-`.ci/run` in a fresh clone of commit 4f757fe, on the schematic netlists with ptat_core
+`.ci/run` in a fresh clone of commit d4f3c42, on the schematic netlists with ptat_core
 extracted from its layout and the sequencers' XSPICE logic views in the whole-loop benches.
 Every copy rotates there, and ptat_gen's units have one switch to each destination. The run was
 green (SIGNOFF OPEN). It missed the injection row at ff_hot and the agreement row at ss_cold and
-ff_hot, which stand in signoff/pending, and it took 37.0 minutes and 258.1 CPU minutes on
-8 cores, over the budget (doc/ci_time.md).
+ff_hot, which stand in signoff/pending, and it took 28.6 minutes and 216.1 CPU minutes on
+8 cores: within the 30 minutes, over the 150 CPU minutes (doc/ci_time.md).
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.38 kHz | loop, tt |
-| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.918 uW | loop, tt |
+| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.31 kHz | loop, tt |
+| Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.899 uW | loop, tt |
 | Counter against VCO edges (N = 64) | 0 counts | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock flag against the edges | 0 windows | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock raised by the end | 1 | 1 | cosim, tt, ss_cold, ff_hot |
 | Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.272 %/V | line, tt, extracted core |
 | Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.102 / 0.078 % tt, 0.121 / 0.118 % ss_cold, 0.168 / 0.164 % ff_hot (missed) | inject |
-| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 113 / 100 us tt, 125 / 106 us ss_cold, 104 / 92 us ff_hot | settle |
+| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 109.5 / 100.4 us tt, 124.5 / 110.2 us ss_cold, 98.1 / 88.9 us ff_hot | settle |
 | PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 55 / 31 us tt, 61 / 47 us ss_cold, 39 / 18 us ff_hot | ptat_start |
 | OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
 | Sequencer leaves against their logic views | 0 us | 0 at tt, ss_cold, ff_hot | sequencers (project's row) |
@@ -73,7 +73,7 @@ rotation (the sequencer leaves draw 0.40 uW at tt). ptat_core passes DRC (KLayou
 LVS and extraction, and its planted fault (one CS1 unit unwired) is caught by LVS. The line
 figure carries 0.11 %/V (1σ) of its own: the 30-period windows of one run, taken in pairs,
 read 0.006 to 0.54 %/V, and the CI runs of commits ee2e24c, 5bdf318 and 4f757fe read 0.219,
-0.359 and 0.272 %/V.
+0.359 and 0.272 %/V (d4f3c42 0.272 %/V again).
 
 These sweeps ran outside CI, with their records in doc/:
 
@@ -102,10 +102,13 @@ they would triple the cost of each loop run.
 Every unmet row and every part not yet built is listed, with its reason, in `signoff/pending`,
 which CI prints.
 
-The model, counter and flow figures of CI of 4f757fe equal those of CI of commit c7e82e3,
-whose whole-loop benches ran behavioural sequencer views that were then taken back
-(doc/ci_time.md). The datasheet is `doc/datasheet.md`, and
-the model is described in `doc/model.md`.
+The model, counter and flow figures of CI of d4f3c42 equal those of CI of commits 4f757fe and
+c7e82e3 (the latter's whole-loop benches ran behavioural sequencer views that were then taken
+back, doc/ci_time.md). Against CI of 4f757fe, the shorter loop, settle and cosim runs of
+d4f3c42 moved only fPTAT (278.38 to 278.31 kHz), power (1.918 to 1.899 uW) and settling
+(within one or two fPTAT periods), and the co-simulation checks five windows in place of
+seven; every other figure in the table reads as it did in CI of 4f757fe. The datasheet is
+`doc/datasheet.md`, and the model is described in `doc/model.md`.
 
 ## Layout
 
@@ -151,10 +154,11 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and GNU make, and the sky130A
 
 `.ci/run` prints its wall and CPU minutes last, and `make run-times` each bench's minutes from
 the time that every deck prints. CI must finish within 30 minutes on 8 cores and about 150
-CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes. It does not yet: CI of
-commit 4f757fe took 37.0 minutes and 258.1 CPU minutes, and the row ci_time in
-signoff/pending says so. CI of commit 5bdf318, before the model, agreement, counter and flow
-benches and their faults, took 21.6 minutes and 147.5 CPU minutes. doc/ci_time.md records where the time goes and what was tried.
+CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes. CI of commit d4f3c42
+took 28.6 minutes, within the 30, and 216.1 CPU minutes, over the 150, and the row ci_time in
+signoff/pending says so (CI of 4f757fe took 37.0 and 258.1). CI of commit 5bdf318, before the
+model, agreement, counter and flow benches and their faults, took 21.6 minutes and 147.5 CPU
+minutes. doc/ci_time.md records where the time goes and what was tried.
 
 ## Layout of the tree
 

@@ -124,9 +124,9 @@ Tried and not taken, each in hand runs of 80 to 200 us of the loop netlist at tt
   saves no time (`signoff sim` on a copy of f226b7c, seven runs at once). Only the settle deck
   took it, where it replaces Sparse 1.3.
 - The inject bench as two runs side by side inside one command bench, as the agreement bench
-  runs its loops: its longest run would fall by about a quarter, but CI keeps all eight cores
-  busy from its first run to its last, so the power-up paid twice (about 8 % more CPU on that
-  bench) would end CI later, not sooner (an estimate from the run times above, not a run).
+  runs its loops: its longest run would fall by about a quarter, but CI keeps nearly all eight
+  cores busy from its first run to its last, so the power-up paid twice (about 8 % more CPU on
+  that bench) would end CI later, not sooner (an estimate from the run times above, not a run).
 
 ## Figures before and after
 
@@ -169,6 +169,7 @@ noise; its limit is 1.5 %/V.
 | CI of c7e82e3 (with the model, agreement, counter and flow benches and the start-up and lock faults; behavioural sequencer views; Sparse 1.3) | 38.2 min | 211.1 min | red: the sequencer bench at ff_hot timed out; inject 40.4, settle 40.6, cosim 42.8, ptat_start 10.9, sequencers 7.9 (two runs), line 7.4, loop 5.8 minutes, and the model, agreement, counter and flow benches (which print no analysis time) the rest |
 | CI of 72f4589 (KLU with a pivot threshold of 1e-2 in the whole-loop decks and the start-up bench; XSPICE views; the agreement bench's loops and the model's operating points side by side) | 36.4 min | 241.9 min | red: the settling run at tt with the 100 us ramp stalled in KLU until its 20-minute time-out (the deck is back on Sparse 1.3); without it the spec runs would have ended after 29.5 minutes, and the faults took 2.1 minutes after them (5.4 before). Elapsed minutes per bench, with up to 11 processes on 8 cores in the first 10 minutes: inject 48.0, agreement about 47, cosim 36.6, settle 18.9 over its five good runs, line 12.9, ptat_start 11.4, loop 11.1, sequencers 9.2 |
 | CI of 4f757fe (as 72f4589, with the settle deck back on Sparse 1.3) | 37.0 min | 258.1 min | green, SIGNOFF OPEN; every figure but settling equal to those of 72f4589. The six settle runs took 59.1 minutes (9.9 each, against 7.8 with KLU), and the last of them started at 23.9 minutes and ended the spec runs at 34.1. Elapsed minutes per bench: settle 59.1, inject 51.2 (longest 17.7), cosim 40.6, line 13.7, ptat_start 12.1, loop 11.7, sequencers 9.7, agreement about 53 over its six loop runs (8.6 to 9.4 minutes per corner, two runs side by side); faults 2.3 after the spec runs. Every run took 5 to 13 % longer than in CI of 72f4589 |
+| CI of d4f3c42 (settle on KLU at a pivot threshold of 1e-1 and ending 310 us after VDD reaches 1.62 V, cosim to 400 us, loop from 180 to 360 us) | 28.6 min | 216.1 min | green, SIGNOFF OPEN, with the same misses as 4f757fe; every figure as in CI of 4f757fe but fPTAT (278.31 kHz), power (1.899 uW) and settling, as the hand runs above read them. The model's 60 runs took the first 2.2 minutes; the agreement, loop, cosim and line runs started then and the inject runs at 9.7 to 10.1 minutes, when the agreement runs ended; the inject run at ff_hot ended the spec runs at 26.4 minutes, and the faults took 2.3 minutes after them. Elapsed minutes per bench (`make run-times`): inject 47.4 (longest 16.2), settle 38.9 (longest 7.1), cosim 27.9, line 12.3, ptat_start 11.0, sequencers 10.7, loop 9.2 |
 
 Each bench in CI of 5bdf318 (`make run-times`, elapsed minutes of runs that each had a core):
 
@@ -203,3 +204,13 @@ benches, so those instances are a smaller part of the cost than the hand runs ab
 and most of it follows the edges themselves. A budget of about 150 CPU minutes needs fewer
 whole-loop microseconds, and the agreement bench's six runs from power-up are the largest new
 part of them.
+
+CI of d4f3c42 took 28.6 minutes and 216.1 CPU minutes: within the 30 minutes, still over the
+150 CPU minutes, which stays on signoff/pending as the row ci_time. The settle deck's move from
+Sparse 1.3 to KLU and its shorter end saved the most (38.9 minutes against 59.1), then the
+shorter cosim and loop runs. The spec runs now end with the three inject runs, which start
+when the agreement runs end, about ten minutes in, and take 15 to 16 minutes each; CI keeps
+nearly all eight cores busy (216.1 CPU minutes in 28.6), so a shorter CI needs less CPU, not
+another order. The margin to 30 minutes is 1.4 minutes, and the machine's speed has varied by
+5 to 18 % between CI runs of the same content (above), so a slow day can still take CI past
+30 minutes.

@@ -55,12 +55,12 @@ N is 2^WINDOW_LOG2 = 16384 by default, so a count is about 4,600 at 27 C.
 
 Figures name their source: the model (operating points of the blocks with the kit's mismatch,
 `doc/model.md`), or the whole loop in transistors with ptat_core extracted from its layout and
-the sequencers' logic views. They come from CI of commit 4f757fe, except where a row says
+the sequencers' logic views. They come from CI of commit d4f3c42, except where a row says
 otherwise.
 
 | Parameter | Conditions | Figure | Limit | Source, run |
 |---|---|---|---|---|
-| fPTAT | tt, 1.8 V, 27 C | 278.38 kHz | 266 to 294 kHz | whole loop |
+| fPTAT | tt, 1.8 V, 27 C | 278.31 kHz | 266 to 294 kHz | whole loop |
 | Sensitivity | nominal part, tt, 0 to 70 C | 0.924 kHz/C (0.33 %/C at 27 C), 15.1 counts/C at N = 16,384 | | model (265.08 kHz at 0 C, 329.78 kHz at 70 C) |
 | Trimmed error, 3σ of 20 parts | 0 to 70 C, 1.62 to 1.98 V, trim at 35 C and 1.8 V | 0.51 C tt, 0.47 C ss_cold, 0.67 C ff_hot | ±2.5 C (stretch ±1.5 C) | model |
 | Residual bow of the conversion | nominal parts, 1.8 V | 0.20 to 0.27 C at 0 C, 0.06 to 0.24 C at 70 C | | model (rows bow_0c to bow_70c) |
@@ -68,8 +68,8 @@ otherwise.
 | Model against the loop, fPTAT(70 C)/fPTAT(0 C) | each corner's process and supply | −0.275 % tt, −0.311 % ss_cold, −1.335 % ff_hot | 0.3 % | model and whole loop; missed at ss_cold and ff_hot, where the loop sits on fREF/4 at 0 C (doc/model.md) |
 | Line sensitivity | tt, 27 C, 1.62 to 1.98 V | 0.272 %/V (own noise 0.11 %/V, 1σ) | 1.5 %/V | whole loop |
 | Supply injection, two phases | 100 mV p-p, 4.7 MHz square wave on VDD through 50 Ω | 0.102 / 0.078 % tt, 0.121 / 0.118 % ss_cold, 0.168 / 0.164 % ff_hot | 0.15 % | whole loop; missed at ff_hot (signoff/pending) |
-| Power | tt, 1.8 V, 27 C | 1.918 uW | 2.5 uW (stretch 1.2 uW, missed) | whole loop with the views' energy at tt |
-| Settling to 0.3 % | 10 us / 100 us supply ramp | 113 / 100 us tt, 125 / 106 us ss_cold, 104 / 92 us ff_hot | 300 us | whole loop |
+| Power | tt, 1.8 V, 27 C | 1.899 uW | 2.5 uW (stretch 1.2 uW, missed) | whole loop with the views' energy at tt |
+| Settling to 0.3 % | 10 us / 100 us supply ramp | 109.5 / 100.4 us tt, 124.5 / 110.2 us ss_cold, 98.1 / 88.9 us ff_hot | 300 us | whole loop |
 | PTAT generator start-up to 1 % | 10 us / 100 us ramp | 55 / 31 us tt, 61 / 47 us ss_cold, 39 / 18 us ff_hot | 100 us | ptat_gen bench |
 | OTA loop phase margin | | 67.2 deg tt, 69.7 ss_cold, 63.8 ff_hot | 55 deg | OTA loop bench |
 | Counter against the VCO's edges, lock | whole loop with the counter, N = 64, every corner | 0 counts, 0 windows, locked | 0, 0, locked | co-simulation |
@@ -119,7 +119,7 @@ over the corners, and the node should trim and read only after lock.
 ## Curves
 
 The plots are made by `scripts/datasheet_plots.py` (`make plots`) from the spec/values.csv of
-CI of commit 4f757fe.
+CI of commit d4f3c42.
 
 ![fPTAT against temperature](fptat_temperature.png)
 
