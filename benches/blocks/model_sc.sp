@@ -1,7 +1,11 @@
 * kalvin-tick blocks with their switched capacitors clocked: the switched-capacitor terms
 * that the model's operating points leave out
 .include spice/sequencer_logic.spice
-* Sparse 1.3, as in the whole-loop decks (doc/failures/kalvin_tick-klu-device-order.md)
+* Sparse 1.3. The record of this deck (doc/model.md, attempt 3) is of the deck of commit
+* c849c8e, on KLU at its default pivot threshold, before ptat_gen's devices were reordered;
+* on the reordered netlist KLU at that threshold takes many times the Newton iterations
+* (doc/failures/kalvin_tick-klu-device-order.md). This deck has no record on the present
+* netlist yet.
 
 * supplies: ftoi on its own source
 vdd vdd 0 {vdd}

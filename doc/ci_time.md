@@ -69,6 +69,9 @@ Later, with the model, agreement, counter and flow benches added to CI:
 | Cosim ends at 400 us, not 500 us | 7.2 to 7.9 minutes a run with six or seven others at once; five complete windows in place of seven at every corner, count_error 0, lock_error 0 and locked 1 at each | `signoff sim` of cosim at tt, ss_cold and ff_hot on a copy of f226b7c |
 | Loop measured from 180 us, as the inject and agreement benches are, and ending at 360 us, not 430 us | 395 s at tt with six others at once; 278.31 kHz and 1.899 uW against 278.38 kHz and 1.918 uW in CI of 4f757fe, within the 0.03 % between power-up paths and the power figure's noise | `signoff sim` of loop at tt on a copy of f226b7c |
 
+The `signoff sim` runs of the last three rows, like CI, simulate the schematic netlists with
+ptat_core extracted from its layout and the sequencers' logic views.
+
 Sequencer views built from smooth controlled sources and capacitors, in place of the XSPICE
 primitives, were tried and not taken. In hand runs of the first 60 us of the loop at tt they
 took 10,088 time points and 39.0 s against 16,380 and 57.2 s (−32 %), and the loop bench at

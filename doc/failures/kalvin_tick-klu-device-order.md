@@ -33,8 +33,8 @@ which they were checked after the redraw.
 
 The settle deck then went to KLU with a threshold of 1e-1. All six runs finished in 5.9 to 6.9
 minutes with seven others at once (`signoff sim` of settle at tt, ss_cold and ff_hot on a copy
-of f226b7c, ending 310 us after VDD reaches 1.62 V), with settling times within one or two
-fPTAT periods of the Sparse 1.3 runs. The same threshold on the loop deck at tt changed
-neither its time (391 s against 395 s side by side) nor its figures beyond their noise
+of f226b7c, ending 310 us after VDD reaches 1.62 V; schematic netlists with ptat_core
+extracted), with settling times within one or two fPTAT periods of the Sparse 1.3 runs. The
+same threshold on the loop deck at tt changed neither its time (391 s against 395 s side by side) nor its figures beyond their noise
 (278.28 against 278.31 kHz), so the other decks keep 1e-2. A new deck, or a changed netlist,
 needs each of its runs seen to the end with `signoff sim` before it goes into CI.
