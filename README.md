@@ -42,21 +42,21 @@ ff_hot, which stand in signoff/pending, and it took 28.6 minutes and 216.1 CPU m
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| fPTAT at 27 C, 1.8 V | 266 to 294 kHz | 278.31 kHz | loop, tt |
+| fPTAT at 27 C, 1.8 V, mean of 40 periods | 266 to 294 kHz | 278.31 kHz | loop, tt |
 | Power, 1.8 V, 27 C | ≤ 2.5 uW (stretch 1.2) | 1.899 uW | loop, tt |
 | Counter against VCO edges (N = 64) | 0 counts | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock flag against the edges | 0 windows | 0 | cosim, tt, ss_cold, ff_hot |
 | Lock raised by the end | 1 | 1 | cosim, tt, ss_cold, ff_hot |
 | Line sensitivity, 1.62 to 1.98 V | ≤ 1.5 %/V | 0.272 %/V | line, tt, extracted core |
 | Supply injection, 100 mV at 4.7 MHz, two phases | ≤ 0.15 % | 0.102 / 0.078 % tt, 0.121 / 0.118 % ss_cold, 0.168 / 0.164 % ff_hot (missed) | inject |
-| Settling to 0.3 %, 10 us / 100 us ramp | ≤ 300 us | 109.5 / 100.4 us tt, 124.5 / 110.2 us ss_cold, 98.1 / 88.9 us ff_hot | settle |
+| Settling to 0.3 %, 10 us / 100 us ramp, means of 8 periods (single periods carry the rotation's ripple) | ≤ 300 us | 109.5 / 100.4 us tt, 124.5 / 110.2 us ss_cold, 98.1 / 88.9 us ff_hot | settle |
 | PTAT generator start-up to 1 %, 10 us / 100 us ramp | ≤ 100 us | 55 / 31 us tt, 61 / 47 us ss_cold, 39 / 18 us ff_hot | ptat_start |
 | OTA loop phase margin | ≥ 55 deg | 67.2 tt, 69.7 ss_cold, 63.8 ff_hot | ota_loop |
 | Sequencer leaves against their logic views | 0 us | 0 at tt, ss_cold, ff_hot | sequencers (project's row) |
 | CS1:CS2 against 14:6, extracted | ≤ 1 % | 0.62 % tt, 0.54 % ss_cold, 0.70 % ff_hot | caps (signoff/ptat_core.toml) |
 | ptat_core DRC, LVS, extraction | clean, match | clean, match | signoff/ptat_core.toml |
-| Trimmed error, 20 samples, 3σ | ≤ 2.5 C (stretch 1.5) | 0.51 tt, 0.47 ss_cold, 0.67 C ff_hot | model |
-| Untrimmed error, 20 samples, 3σ | reported | −0.8 to +3.8 tt, −1.6 to +5.1 ss_cold, −1.7 to +5.2 C ff_hot | model |
+| Trimmed error, 20 samples, 3σ | ≤ 2.5 C (stretch 1.5) | 0.51 tt, 0.47 ss_cold, 0.67 C ff_hot, the model's and not the circuit's, because the model misses its agreement row (whole loop at tt: 1.08 C, mismatch record below) | model |
+| Untrimmed error, 20 samples, 3σ | reported | −0.8 to +3.8 tt, −1.6 to +5.1 ss_cold, −1.7 to +5.2 C ff_hot, relative to the model's own nominal part, which the whole loop runs about 4 % below | model |
 | Model against the loop, fPTAT(70 C)/fPTAT(0 C) | ≤ 0.3 % | 0.275 tt, 0.311 ss_cold (missed), 1.335 % ff_hot (missed) | agreement |
 | Counter bench, reset test | 0, 0 | 0 failures, 0 unknown outputs | counter |
 | Counter after the stock flow, 5 % derate | ≥ 0 ns, 0 | setup 323.95 / 330.67 ns, hold 0.172 / 0.132 ns (slow / fast), 0 route violations | flow |
@@ -79,7 +79,7 @@ These sweeps ran outside CI, with their records in doc/:
 
 | Record | Figure | Run |
 |---|---|---|
-| Trimmed error of the whole loop with mismatch, copies rotating, one switch per destination (doc/mismatch.md) | +1.84 C at 3σ (+1.29 C mean, 0.18 C σ at 0 C; −0.94 C, 0.15 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 079ff99 (circuit of 6f1ad5c), extracted core, sequencers' logic views |
+| Trimmed error of the whole loop with mismatch, copies rotating, one switch per destination (doc/mismatch.md) | +1.84 C at 3σ with the plain gain trim (+1.29 C mean, 0.18 C σ at 0 C; −0.94 C, 0.15 C at 70 C), and +1.08 C with the datasheet's trim and conversion (+0.02 C, 0.20 C at 0 C; +0.60 C, 0.16 C at 70 C), against ±2.5 C (the ±1.5 C stretch is missed with the plain trim and met with the conversion) | `make mismatch`, commit 079ff99 (circuit of 6f1ad5c), extracted core, sequencers' logic views |
 | Trimmed error of the whole loop with mismatch, copies rotating, four-switch tree (doc/mismatch.md) | +1.77 C at 3σ (+0.61 C mean, 0.39 C σ at 0 C; +0.10 C, 0.33 C at 70 C), against ±2.5 C (stretch ±1.5 C missed) | `make mismatch`, commit 1d23268 (four-switch tree), extracted core, sequencers' logic views |
 | Trimmed error of the whole loop with mismatch, static copies (doc/mismatch.md) | ±5.67 C at 3σ (+1.68 C mean at 0 C, −1.20 C at 70 C) | `make mismatch`, commit 9245dbf, schematic core |
 | Copy ratios held and rotating, 20 samples at 0, 35 and 70 C (doc/rotation.md) | σ of the IPTAT/4 copy 4.56 / 4.22 / 3.96 → 0.25 / 0.23 / 0.21 %, IOUT/4 copy 3.18 / 2.94 / 2.75 → 0.092 / 0.086 / 0.081 %, comparator 2.25 / 2.02 / 1.82 → 0.21 / 0.13 / 0.19 %, core 3.24 / 3.00 / 2.81 → 0.47 / 0.43 / 0.39 %; the rotating IPTAT/4 copy's mean is −0.24 / −0.13 / 0.00 % (−2.47 to −1.70 % on the four-switch tree) | `make copy-ratios`, commit 4999512 (circuit of 6f1ad5c) |

@@ -60,16 +60,16 @@ otherwise.
 
 | Parameter | Conditions | Figure | Limit | Source, run |
 |---|---|---|---|---|
-| fPTAT | tt, 1.8 V, 27 C | 278.31 kHz | 266 to 294 kHz | whole loop |
+| fPTAT | tt, 1.8 V, 27 C, mean of 40 periods | 278.31 kHz | 266 to 294 kHz | whole loop |
 | Sensitivity | nominal part, tt, 0 to 70 C | 0.924 kHz/C (0.33 %/C at 27 C), 15.1 counts/C at N = 16,384 | | model (265.08 kHz at 0 C, 329.78 kHz at 70 C) |
-| Trimmed error, 3σ of 20 parts | 0 to 70 C, 1.62 to 1.98 V, trim at 35 C and 1.8 V | 0.51 C tt, 0.47 C ss_cold, 0.67 C ff_hot | ±2.5 C (stretch ±1.5 C) | model |
-| Residual bow of the conversion | nominal parts, 1.8 V | 0.20 to 0.27 C at 0 C, 0.06 to 0.24 C at 70 C | | model (rows bow_0c to bow_70c) |
-| Untrimmed error, 3σ of 20 parts | nominal gain G0 | −0.8 to +3.8 C tt, −1.6 to +5.1 C ss_cold, −1.7 to +5.2 C ff_hot | reported only | model |
-| Model against the loop, fPTAT(70 C)/fPTAT(0 C) | each corner's process and supply | −0.275 % tt, −0.311 % ss_cold, −1.335 % ff_hot | 0.3 % | model and whole loop; missed at ss_cold and ff_hot, where the loop sits on fREF/4 at 0 C (doc/model.md) |
+| Trimmed error, 3σ of 20 parts | 0 to 70 C, 1.62 to 1.98 V, trim at 35 C and 1.8 V | model: 0.51 C tt, 0.47 C ss_cold, 0.67 C ff_hot; whole loop at tt and 1.8 V, 0 and 70 C only: 1.08 C | ±2.5 C (stretch ±1.5 C) | model, which misses its agreement row, so its figures are not the circuit's; whole loop from `make mismatch` on commit 079ff99 with this trim and conversion (doc/mismatch.md) |
+| Residual bow of the conversion | nominal parts, 1.8 V | model: 0.20 to 0.27 C at 0 C, 0.06 to 0.24 C at 70 C; whole loop at tt, mean of 20 mismatch samples: +0.02 C at 0 C, +0.60 C at 70 C | | model (rows bow_0c to bow_70c), which misses its agreement row, so its figures are not the circuit's; whole loop from `make mismatch` on commit 079ff99 (doc/mismatch.md) |
+| Untrimmed error, 3σ of 20 parts | the model's parts, read with G0 = 0.0632394 K per count, the trim gain of the model's nominal part at tt | −0.8 to +3.8 C tt, −1.6 to +5.1 C ss_cold, −1.7 to +5.2 C ff_hot | reported only | model; relative to the model's own nominal part, which the whole loop runs about 4 % below (285.42 kHz at 35 C and tt in `make lockin` on commit 4999512, doc/lockin.md, against the model's 297.41 kHz), so not the circuit's untrimmed error |
+| Model against the loop, fPTAT(70 C)/fPTAT(0 C) | each corner's process and supply | −0.275 % tt, −0.311 % ss_cold, −1.335 % ff_hot | 0.3 % | model and whole loop; missed at ss_cold and ff_hot, and at ff_hot the whole loop with the sequencers' logic views sits on fREF/4 at 0 C (doc/model.md) |
 | Line sensitivity | tt, 27 C, 1.62 to 1.98 V | 0.272 %/V (own noise 0.11 %/V, 1σ) | 1.5 %/V | whole loop |
 | Supply injection, two phases | 100 mV p-p, 4.7 MHz square wave on VDD through 50 Ω | 0.102 / 0.078 % tt, 0.121 / 0.118 % ss_cold, 0.168 / 0.164 % ff_hot | 0.15 % | whole loop; missed at ff_hot (signoff/pending) |
 | Power | tt, 1.8 V, 27 C | 1.899 uW | 2.5 uW (stretch 1.2 uW, missed) | whole loop with the views' energy at tt |
-| Settling to 0.3 % | 10 us / 100 us supply ramp | 109.5 / 100.4 us tt, 124.5 / 110.2 us ss_cold, 98.1 / 88.9 us ff_hot | 300 us | whole loop |
+| Settling to 0.3 % | 10 us / 100 us supply ramp, fPTAT in means of 8 periods against the mean of the run's last 20 (single periods carry the rotation's ripple) | 109.5 / 100.4 us tt, 124.5 / 110.2 us ss_cold, 98.1 / 88.9 us ff_hot | 300 us | whole loop |
 | PTAT generator start-up to 1 % | 10 us / 100 us ramp | 55 / 31 us tt, 61 / 47 us ss_cold, 39 / 18 us ff_hot | 100 us | ptat_gen bench |
 | OTA loop phase margin | | 67.2 deg tt, 69.7 ss_cold, 63.8 ff_hot | 55 deg | OTA loop bench |
 | Counter against the VCO's edges, lock | whole loop with the counter, N = 64, every corner | 0 counts, 0 windows, locked | 0, 0, locked | co-simulation |
@@ -91,8 +91,9 @@ with one formula whose constant is the same for every part and corner.
        x = G · count,   T = x · (1 + C1 · (x − 308.15 K)) − 273.15,   C1 = 1.34e-4 /K
 
 C1 takes out the bow of the core's η, which falls by 0.9 % from 0 to 70 C in the kit's
-model. A part that is not trimmed can use the nominal gain G0 = 0.0632394 K per count (the
-model's nominal part at tt).
+model. A part must be trimmed before it is read. The gain G0 of the untrimmed-error row is the
+model's, and the circuit runs about 4 % below the model, so G0 reads the circuit's nominal part
+at 35 C as 22.1 C (285.42 kHz in `make lockin` on commit 4999512, doc/lockin.md).
 
 A worked example with the model's nominal part at tt (`tests/cases/model_typical.params`,
 which reads 297.41 kHz at 35 C and 1.8 V; the transistor loop runs about 4 % slower, which
@@ -113,8 +114,9 @@ Lock is asserted after two complete windows that agree within one count, so a re
 available within three windows after the loop has settled (49 ms at N = 16,384, and 197 ms in
 test mode). The loop can be pulled onto a ratio of fREF near some temperatures, 1/4 of fREF
 (250 kHz) near 0 C and 2/7 (285.7 kHz) close to the trim point, as the project's lock-in
-records show (doc/lockin.md); the size and place of that pull are not yet characterised
-over the corners, and the node should trim and read only after lock.
+records of the whole loop with the sequencers' logic views show (doc/lockin.md); the size and
+place of that pull are not yet characterised over the corners, and the node should trim and
+read only after lock.
 
 ## Curves
 
@@ -123,7 +125,7 @@ CI of commit d4f3c42.
 
 ![fPTAT against temperature](fptat_temperature.png)
 
-![Trimmed error of the mismatch samples](trimmed_error.png)
+![Trimmed error of the model's mismatch samples](trimmed_error.png)
 
 ![Settling after a 10 us supply ramp](settling.png)
 

@@ -8,8 +8,8 @@ sequencers' logic views since the rotation), not the model, so they do not stand
 corner. A sample keeps its mismatch draw at every temperature, because signoff gives sample N
 the same seed at each one.
 
-The reading is the plain gain trim: T = G·f − 273.15 with G = 308.15 K / f(35 C). The fixed
-conversion for the η bow is not applied here.
+The tables use the plain gain trim: T = G·f − 273.15 with G = 308.15 K / f(35 C). For the
+present circuit the datasheet's trim and conversion are also applied to the same frequencies.
 
 ## With the rotation, one switch per destination
 
@@ -53,9 +53,22 @@ C at 0 C, 0.15 against 0.33 C at 70 C), but the mean is back near the static cop
 mean was smaller was not run apart; its IPTAT/4 copy read about 2 % low, a nearly constant
 term in fPTAT, which a gain trim turns into errors of opposite sign at 0 and 70 C. What is
 left is a bow that every sample shares (the η drift of DR-6 and the plain gain trim), and the
-mismatch that the rotation leaves is ±0.55 C (0 C) and ±0.45 C (70 C) at 3σ about it. A fixed
-conversion for the bow, which this table does not apply, belongs to the model and is not
-built.
+mismatch that the rotation leaves is ±0.55 C (0 C) and ±0.45 C (70 C) at 3σ about it.
+
+The datasheet's trim and conversion (counts over 4N and N cycles of fREF, then
+T = x·(1 + C1·(x − 308.15 K)) − 273.15 with C1 = 1.34e-4 /K) were applied to the frequencies
+of the table above, which are rounded to 10 Hz. This is arithmetic on the record, not a new
+run:
+
+| Temperature | Mean (C) | Sigma (C) | Mean − 3σ | Mean + 3σ | Least | Greatest |
+|---|---|---|---|---|---|---|
+| 0 C | +0.02 | 0.20 | -0.58 | +0.63 | -0.31 | +0.29 |
+| 70 C | +0.60 | 0.16 | +0.13 | +1.08 | +0.35 | +0.94 |
+
+Worst 3σ bound: +1.08 C at 70 C, within the ±1.5 C stretch. The conversion takes the shared
+bow to +0.02 C at 0 C but leaves +0.60 C at 70 C, because C1 was fitted to the model, whose
+fPTAT(70 C)/fPTAT(0 C) at tt reads 0.275 % below the loop's (the agreement row,
+doc/model.md).
 
 No sample reads near fREF/4 at 0 C: the slowest reads 252.68 kHz there.
 

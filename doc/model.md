@@ -94,10 +94,11 @@ The loop read 254.24 / 317.06 kHz (tt), 256.33 / 319.93 kHz (ss_cold) and 249.51
 0.9667 at ss_cold, and 0.9445 and 0.9584 at ff_hot: at 70 C the three corners agree within
 0.8 %, but at 0 C ff_hot stands 1.5 % below the others. A longer run of the loop at ff_hot and
 0 C (hand run, 420 us) read 249.56, 250.07 and 250.12 kHz in 20-period windows from 200, 280
-and 330 us: the loop sits on fREF/4 there, as the third design review found for fast parts at
-0 C (DR-18). At tt and ss_cold the 0 C point lies 1.7 to 2.5 % above fREF/4, inside the span
-over which the review saw the pull act, which would raise the loop's ratio as seen. Attempt 2
-keeps VX because the OTA's offset drift is in the loop too, although it moves the figure away.
+and 330 us: the loop with the sequencers' logic views sits on fREF/4 there, as the third
+design review found for fast parts at 0 C (DR-18). At tt and ss_cold the 0 C point lies 1.7 to
+2.5 % above fREF/4, inside the span over which the review saw the pull act, which would raise
+the loop's ratio as seen. Attempt 2 keeps VX because the OTA's offset drift is in the loop
+too, although it moves the figure away.
 The clocked blocks of attempt 3 were driven at the expected fPTAT, not at the loop's, so their
 implied frequency extrapolates the F-to-I gain by up to 1 %.
 
