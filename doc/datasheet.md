@@ -63,8 +63,8 @@ otherwise.
 | fPTAT | tt, 1.8 V, 27 C, mean of 40 periods | 278.31 kHz | 266 to 294 kHz | whole loop |
 | Sensitivity | nominal part, tt, 0 to 70 C | 0.924 kHz/C (0.33 %/C at 27 C), 15.1 counts/C at N = 16,384 | | model (265.08 kHz at 0 C, 329.78 kHz at 70 C) |
 | Trimmed error, 3σ of 20 parts | 0 to 70 C, 1.62 to 1.98 V, trim at 35 C and 1.8 V | model: 0.51 C tt, 0.47 C ss_cold, 0.67 C ff_hot; whole loop at tt and 1.8 V, 0 and 70 C only: 1.08 C | ±2.5 C (stretch ±1.5 C) | model, which misses its agreement row, so its figures are not the circuit's; whole loop from `make mismatch` on commit 079ff99 with this trim and conversion (doc/mismatch.md) |
-| Residual bow of the conversion | nominal parts, 1.8 V | model: 0.20 to 0.27 C at 0 C, 0.06 to 0.24 C at 70 C; whole loop at tt, mean of 20 mismatch samples: +0.02 C at 0 C, +0.60 C at 70 C | | model (rows bow_0c to bow_70c), which misses its agreement row, so its figures are not the circuit's; whole loop from `make mismatch` on commit 079ff99 (doc/mismatch.md) |
-| Untrimmed error, 3σ of 20 parts | the model's parts, read with G0 = 0.0632394 K per count, the trim gain of the model's nominal part at tt | −0.8 to +3.8 C tt, −1.6 to +5.1 C ss_cold, −1.7 to +5.2 C ff_hot | reported only | model; relative to the model's own nominal part, which the whole loop runs about 4 % below (285.42 kHz at 35 C and tt in `make lockin` on commit 4999512, doc/lockin.md, against the model's 297.41 kHz), so not the circuit's untrimmed error |
+| Residual bow of the conversion | nominal parts, 1.8 V | model: 0.20 to 0.27 C at 0 C, 0.06 to 0.24 C at 70 C; whole loop at tt, mean of 20 mismatch samples: +0.02 C at 0 C, +0.60 C at 70 C | | model (rows bow_0c to bow_70c), not the circuit's, as in the row above; whole loop from `make mismatch` on commit 079ff99 (doc/mismatch.md) |
+| Untrimmed error, 3σ of 20 parts | the model's parts, read with G0 = 0.0632394 K per count, the trim gain of the model's nominal part at tt | −0.8 to +3.8 C tt, −1.6 to +5.1 C ss_cold, −1.7 to +5.2 C ff_hot | reported only | model; relative to the model's own nominal part, which the whole loop runs about 4 % below (Trim and conversion), so not the circuit's untrimmed error |
 | Model against the loop, fPTAT(70 C)/fPTAT(0 C) | each corner's process and supply | −0.275 % tt, −0.311 % ss_cold, −1.335 % ff_hot | 0.3 % | model and whole loop; missed at ss_cold and ff_hot, and at ff_hot the whole loop with the sequencers' logic views sits on fREF/4 at 0 C (doc/model.md) |
 | Line sensitivity | tt, 27 C, 1.62 to 1.98 V | 0.272 %/V (own noise 0.11 %/V, 1σ) | 1.5 %/V | whole loop |
 | Supply injection, two phases | 100 mV p-p, 4.7 MHz square wave on VDD through 50 Ω | 0.102 / 0.078 % tt, 0.121 / 0.118 % ss_cold, 0.168 / 0.164 % ff_hot | 0.15 % | whole loop; missed at ff_hot (signoff/pending) |

@@ -8,8 +8,7 @@ sequencers' logic views since the rotation), not the model, so they do not stand
 corner. A sample keeps its mismatch draw at every temperature, because signoff gives sample N
 the same seed at each one.
 
-The tables use the plain gain trim: T = G·f − 273.15 with G = 308.15 K / f(35 C). For the
-present circuit the datasheet's trim and conversion are also applied to the same frequencies.
+The tables use the plain gain trim: T = G·f − 273.15 with G = 308.15 K / f(35 C).
 
 ## With the rotation, one switch per destination
 
@@ -55,10 +54,9 @@ term in fPTAT, which a gain trim turns into errors of opposite sign at 0 and 70 
 left is a bow that every sample shares (the η drift of DR-6 and the plain gain trim), and the
 mismatch that the rotation leaves is ±0.55 C (0 C) and ±0.45 C (70 C) at 3σ about it.
 
-The datasheet's trim and conversion (counts over 4N and N cycles of fREF, then
-T = x·(1 + C1·(x − 308.15 K)) − 273.15 with C1 = 1.34e-4 /K) were applied to the frequencies
-of the table above, which are rounded to 10 Hz. This is arithmetic on the record, not a new
-run:
+The datasheet's trim and conversion (counts over 4N and N cycles of fREF, C1 = 1.34e-4 /K,
+doc/datasheet.md) were applied to the frequencies of the table above, which are rounded to
+10 Hz. This is arithmetic on the record, not a new run:
 
 | Temperature | Mean (C) | Sigma (C) | Mean − 3σ | Mean + 3σ | Least | Greatest |
 |---|---|---|---|---|---|---|
